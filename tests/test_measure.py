@@ -1,0 +1,164 @@
+"""Measurement tests on synthetic run folders"""
+
+import os
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import jarro_measure as measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run(bench, case):
+    return measure.BENCHES[bench](os.path.join(CASES, case))
+
+
+# Osc
+
+def test_osc_known_answer():
+    figures = run("osc", "osc_known")
+    assert figures["freq_mhz"] == pytest.approx(1.000, abs=1e-4)
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.05)
+    assert figures["idd_ua"] == pytest.approx(25.0, abs=0.01)
+    assert figures["vth_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_osc_drifting_record_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        run("osc", "osc_drifting")
+
+
+def test_osc_garbled_record_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        run("osc", "osc_garbled")
+
+
+def test_osc_missing_record_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "osc_known", "osc.meta"), tmp_path)
+    with pytest.raises(measure.MeasureError, match="no such waveform"):
+        measure.bench_osc(str(tmp_path))
+
+
+def test_command_line_fails_on_missing_folder(tmp_path, capsys):
+    assert measure.main(["jarro_measure.py", "osc", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_command_line_prints_figures(capsys):
+    assert measure.main(["jarro_measure.py", "osc", os.path.join(CASES, "osc_known")]) == 0
+    assert "freq_mhz = 1" in capsys.readouterr().out
+
+
+# Line and drift
+
+@pytest.mark.parametrize("case", ["line_rising", "line_falling"])
+def test_line_change_either_order(case):
+    figures = run("line", case)
+    assert figures["change_pct"] == pytest.approx(1.4, abs=0.01)
+    assert figures["f180_mhz"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_drift_known_answer():
+    assert run("drift", "drift_known")["change_pct"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_trim_known_answer():
+    figures = run("trim", "trim_known")
+    assert figures["fmin_mhz"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["fmax_mhz"] == pytest.approx(1.3, abs=1e-4)
+
+
+# Ripple
+
+@pytest.mark.parametrize("case", ["ripple_lock", "ripple_lock_swapped"])
+def test_ripple_pools_phases_either_order(case):
+    figures = run("ripple", case)
+
+    # Swinging phase: +-0.4 %; locking phase: 1.000 us down to 0.994 us; pooled: 1.004 to 0.994
+    assert max(figures["phase0_pp_pct"], figures["phase1_pp_pct"]) == pytest.approx(0.8, abs=0.01)
+    assert min(figures["phase0_pp_pct"], figures["phase1_pp_pct"]) == pytest.approx(0.6, abs=0.01)
+    assert figures["period_pp_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_ripple_clean_supply_reads_zero():
+    assert run("ripple", "ripple_none")["period_pp_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ripple_needs_forty_periods(tmp_path):
+    shutil.copy(os.path.join(CASES, "ripple_none", "ripple_0.txt"), tmp_path)
+    with open(tmp_path / "ripple.meta", "w") as handle:
+        handle.write("vdd = 1.8\nt_on = 30.25e-6\nphases = 1\n")
+    with pytest.raises(measure.MeasureError, match="need 40"):
+        measure.bench_ripple(str(tmp_path))
+
+
+# Start-up
+
+def test_startup_late_start_is_time_plus_period():
+    assert run("startup", "startup_late")["start_us"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_startup_running_before_reference_is_one_period():
+    assert run("startup", "startup_early")["start_us"] == pytest.approx(1.001, abs=1e-3)
+
+
+def test_startup_slipped_period_moves_start_later():
+    assert run("startup", "startup_slip")["start_us"] == pytest.approx(5.051, abs=1e-3)
+
+
+def test_startup_without_crossing_fails():
+    with pytest.raises(measure.MeasureError):
+        run("startup", "startup_dead")
+
+
+# Bias
+
+def test_bias_release_is_worst():
+    figures = run("bias", "bias_release_worst")
+    assert figures["ramp1u_us"] == pytest.approx(0.5 + 0.5 * 3.912 - 0.9, abs=0.01)
+    assert figures["ramp100u_us"] == 0.0
+    assert figures["start_us"] == pytest.approx(1.5 * 3.912, abs=0.01)
+
+
+def test_bias_ramp_is_worst():
+    figures = run("bias", "bias_ramp_worst")
+    assert figures["release_us"] == pytest.approx(0.25 * 3.912, abs=0.01)
+    assert figures["start_us"] == pytest.approx(0.5 + 0.5 * 3.912 - 0.9, abs=0.01)
+
+
+def test_bias_that_never_starts_fails():
+    with pytest.raises(measure.MeasureError, match="never started"):
+        run("bias", "bias_dead")
+
+
+# Mirror and comparator
+
+@pytest.mark.parametrize("case", ["mirror_cold_worst", "mirror_hot_worst"])
+def test_mirror_worst_temperature_either_order(case):
+    assert run("mirror", case)["sum_error_pct"] == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["comparator_first_worst", "comparator_second_worst"])
+def test_comparator_worst_side_either_order(case):
+    figures = run("comparator", case)
+    assert figures["delay_ns"] == pytest.approx(12.0, abs=0.01)
+    assert figures["delay64_ns"] == pytest.approx(12.0, abs=0.01)
+
+
+# Primitives
+
+def test_crossings_tell_edges_apart():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 1.0, 0.0, 1.0]
+    assert measure.crossings(time, value, 0.5, "rise") == [0.5, 2.5]
+    assert measure.crossings(time, value, 0.5, "fall") == [1.5]
+
+
+def test_wrong_trace_count_fails():
+    with pytest.raises(measure.MeasureError, match="expected 3 traces"):
+        measure.read_wrdata(os.path.join(CASES, "trim_known", "trim_0.txt"), 3)

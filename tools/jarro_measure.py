@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""JARRO waveform measurements"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform files
+
+def read_wrdata(path, count=None):
+    """Return (time, [trace, ...]) from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    time, traces = [], None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            try:
+                fields = [float(field) for field in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line[:60]}'")
+            if len(fields) < 2 or len(fields) % 2:
+                raise MeasureError(f"{path}:{number}: expected time/value pairs, got {len(fields)} columns")
+            if traces is None:
+                traces = [[] for _ in range(len(fields) // 2)]
+            if len(fields) // 2 != len(traces):
+                raise MeasureError(f"{path}:{number}: column count changed")
+            if any(not math.isfinite(value) for value in fields):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            if time and fields[0] < time[-1]:
+                raise MeasureError(f"{path}:{number}: time runs backwards")
+            time.append(fields[0])
+            for index, trace in enumerate(traces):
+                trace.append(fields[2 * index + 1])
+    if traces is None or len(time) < 2:
+        raise MeasureError(f"{path}: no data")
+    if count is not None and len(traces) != count:
+        raise MeasureError(f"{path}: expected {count} traces, found {len(traces)}")
+    return time, traces
+
+
+def read_meta(path):
+    """Return the 'name = number' lines of a file that a deck wrote as a dict."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, text = line.partition("=")
+            try:
+                if not equals:
+                    raise ValueError
+                values[name.strip()] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: expected 'name = number', got '{line.strip()[:60]}'")
+    return values
+
+
+# Edges and periods
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge '{edge}'")
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        if edge == "rise" and not (before < level <= after):
+            continue
+        if edge == "fall" and not (before > level >= after):
+            continue
+        share = (level - before) / (after - before)
+        found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def periods(edges):
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def mean(values):
+    if not values:
+        raise MeasureError("mean of no values")
+    return sum(values) / len(values)
+
+
+def spread_pct(values, reference=None):
+    """Peak-to-peak of values in percent of reference (default: their mean)."""
+    if not values:
+        raise MeasureError("spread of no values")
+    reference = mean(values) if reference is None else reference
+    if reference == 0:
+        raise MeasureError("spread against a zero reference")
+    return 100.0 * (max(values) - min(values)) / abs(reference)
+
+
+def check_settled(period_list, count=5, tolerance_pct=0.05):
+    """Raise unless the first and last `count` periods agree in mean within tolerance_pct."""
+    if len(period_list) < 2 * count:
+        raise MeasureError(f"settling check needs {2 * count} periods, found {len(period_list)}")
+    first, last = mean(period_list[:count]), mean(period_list[-count:])
+    change = 100.0 * abs(last - first) / last
+    if change > tolerance_pct:
+        raise MeasureError(f"not settled: first and last {count} periods differ by {change:.3f}%")
+    return change
+
+
+def duty_pct(rises, falls, first_rise, count):
+    """High share of `count` whole periods starting at rises[first_rise]."""
+    if first_rise + count >= len(rises):
+        raise MeasureError(f"duty cycle needs {count} whole periods after edge {first_rise}")
+    start, stop = rises[first_rise], rises[first_rise + count]
+    high = 0.0
+    for index in range(first_rise, first_rise + count):
+        fall = [edge for edge in falls if rises[index] < edge < rises[index + 1]]
+        if len(fall) != 1:
+            raise MeasureError(f"period starting at {rises[index]:.4g} s has {len(fall)} falling edges")
+        high += fall[0] - rises[index]
+    return 100.0 * high / (stop - start)
+
+
+def average(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"averaging window {start:.4g} to {stop:.4g} s outside the record")
+    points = [(start, interpolate(time, value, start))]
+    points += [(t, v) for t, v in zip(time, value) if start < t < stop]
+    points.append((stop, interpolate(time, value, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def interpolate(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[high]
+    share = (at - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])
+
+
+# Start-up figures
+
+def start_time(rises, t_ref, settled_period, tolerance=0.02):
+    """End of the first period beginning at or after t_ref after which every period
+    stays within tolerance of settled_period, less t_ref."""
+    if settled_period <= 0:
+        raise MeasureError("settled period must be positive")
+    for index in range(len(rises) - 1):
+        if rises[index] < t_ref:
+            continue
+        rest = periods(rises[index:])
+        if all(abs(period - settled_period) <= tolerance * settled_period for period in rest):
+            return rises[index + 1] - t_ref
+    raise MeasureError("no period after the reference time settles within tolerance")
+
+
+def settle_time(time, value, t_ref, floor, tolerance=0.02):
+    """Time from t_ref after which value stays within tolerance of its final value
+    (the mean of the record's last 2%), 0 if settled before t_ref."""
+    tail = [v for t, v in zip(time, value) if t >= time[-1] - 0.02 * (time[-1] - time[0])]
+    final = mean(tail)
+    if final < floor:
+        raise MeasureError(f"final value {final:.4g} is under the floor {floor:.4g}: never started")
+    band = tolerance * final
+    last_out = None
+    for index in range(len(time) - 1, -1, -1):
+        if abs(value[index] - final) > band:
+            last_out = index
+            break
+    if last_out is None:
+        return 0.0
+    if last_out == len(time) - 1:
+        raise MeasureError("record ends outside the settling band")
+
+    # Interpolate the entry into the band
+    level = final - band if value[last_out] < final else final + band
+    t0, t1 = time[last_out], time[last_out + 1]
+    v0, v1 = value[last_out], value[last_out + 1]
+    entered = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return max(0.0, entered - t_ref)
+
+
+# Bench figures
+
+def clock_edges(path, vdd, traces=1):
+    time, values = read_wrdata(path, traces)
+    level = vdd / 2
+    rises = crossings(time, values[0], level, "rise")
+    falls = crossings(time, values[0], level, "fall")
+    return time, values, rises, falls
+
+
+def settled_periods(path, vdd, skip=2, count=10, traces=1):
+    """Edges of a free-running record, checked for settling; the measured window is its last `count` periods."""
+    time, values, rises, falls = clock_edges(path, vdd, traces)
+    record = periods(rises)[skip:]
+    if len(record) < count:
+        raise MeasureError(f"{path}: {len(record)} periods after the first {skip}, need {count}")
+    check_settled(record)
+    first = len(rises) - 1 - count
+    return time, values, rises, falls, first
+
+
+def frequency_mhz(rises, first, count):
+    return count / (rises[first + count] - rises[first]) / 1e6
+
+
+def bench_osc(folder):
+    meta = read_meta(os.path.join(folder, "osc.meta"))
+    vdd, count = meta["vdd"], 10
+    time, (clock, supply, threshold), rises, falls, first = settled_periods(
+        os.path.join(folder, "osc.txt"), vdd, count=count, traces=3)
+    start, stop = rises[first], rises[first + count]
+    return {
+        "freq_mhz": frequency_mhz(rises, first, count),
+        "duty_pct": duty_pct(rises, falls, first, count),
+        "idd_ua": -1e6 * average(time, supply, start, stop),
+        "vth_v": average(time, threshold, start, stop),
+    }
+
+
+def bench_line(folder):
+    result = {}
+    for label, vdd in (("162", 1.62), ("180", 1.80), ("198", 1.98)):
+        _, _, rises, _, first = settled_periods(os.path.join(folder, f"line_{label}.txt"), vdd)
+        result[f"f{label}_mhz"] = frequency_mhz(rises, first, 10)
+    values = list(result.values())
+    result["change_pct"] = spread_pct(values, result["f180_mhz"])
+    return result
+
+
+def bench_trim(folder):
+    meta = read_meta(os.path.join(folder, "trim.meta"))
+    result = {}
+    for code, name in ((0, "fmin_mhz"), (127, "fmax_mhz")):
+        _, _, rises, _, first = settled_periods(os.path.join(folder, f"trim_{code}.txt"), meta["vdd"])
+        result[name] = frequency_mhz(rises, first, 10)
+    return result
+
+
+def bench_drift(folder):
+    meta = read_meta(os.path.join(folder, "drift.meta"))
+    result = {}
+    for label in ("m40", "27", "85"):
+        _, _, rises, _, first = settled_periods(os.path.join(folder, f"drift_{label}.txt"), meta["vdd"])
+        result[f"f{label}_mhz"] = frequency_mhz(rises, first, 10)
+    result["change_pct"] = spread_pct(list(result.values()), result["f27_mhz"])
+    return result
+
+
+def ripple_record(path, vdd, t_on, count=40, skip=2):
+    """Periods of one ripple run: check settling before t_on, then `count` periods
+    from the one in progress when the ripple starts."""
+    _, _, rises, _ = clock_edges(path, vdd)
+    clean = periods([edge for edge in rises if edge <= t_on])[skip:]
+    check_settled(clean)
+    begin = max(index for index, edge in enumerate(rises) if edge <= t_on)
+    record = periods(rises[begin:])[:count]
+    if len(record) < count:
+        raise MeasureError(f"{path}: {len(record)} periods after the ripple starts, need {count}")
+    return record
+
+
+def bench_ripple(folder):
+    meta = read_meta(os.path.join(folder, "ripple.meta"))
+    phases = int(meta["phases"])
+    if phases < 1:
+        raise MeasureError("ripple.meta: no phases")
+    pooled, result = [], {}
+    for phase in range(phases):
+        record = ripple_record(os.path.join(folder, f"ripple_{phase}.txt"), meta["vdd"], meta["t_on"])
+        result[f"phase{phase}_pp_pct"] = spread_pct(record)
+        pooled += record
+    result["period_pp_pct"] = spread_pct(pooled)
+    return result
+
+
+def bench_startup(folder):
+    meta = read_meta(os.path.join(folder, "startup.meta"))
+    vdd, tramp = meta["vdd"], meta["tramp"]
+    _, _, rises, _ = clock_edges(os.path.join(folder, "startup.txt"), vdd)
+    flat = [edge for edge in rises if edge >= tramp]
+    if len(flat) < 11:
+        raise MeasureError(f"startup.txt: {max(len(flat) - 1, 0)} periods on the flat supply, need 10")
+    settled = mean(periods(flat)[-10:])
+    t_ref = tramp * 1.62 / vdd
+    return {"start_us": 1e6 * start_time(rises, t_ref, settled)}
+
+
+def bench_bias(folder):
+    meta = read_meta(os.path.join(folder, "bias.meta"))
+    vdd, floor = meta["vdd"], meta["floor"]
+    cases = {
+        "ramp1u": meta["tramp_fast"] * 1.62 / vdd,
+        "ramp100u": meta["tramp_slow"] * 1.62 / vdd,
+        "release": meta["t_release"],
+    }
+    result = {}
+    for case, t_ref in cases.items():
+        time, (current,) = read_wrdata(os.path.join(folder, f"bias_{case}.txt"), 1)
+        result[f"{case}_us"] = 1e6 * settle_time(time, [abs(value) for value in current], t_ref, floor)
+    result["start_us"] = max(result.values())
+    return result
+
+
+def bench_mirror(folder):
+    result = {}
+    for label in ("m40", "85"):
+        sweep, (current,) = read_wrdata(os.path.join(folder, f"mirror_{label}.txt"), 1)
+        if sweep[0] > 1e-3:
+            raise MeasureError(f"mirror_{label}.txt: sweep starts at {sweep[0]:.3g} V, not 0 V")
+        result[f"error_{label}_pct"] = spread_pct(current, current[0])
+    result["sum_error_pct"] = max(result.values())
+    return result
+
+
+def comparator_delays(path, vdd, skip=2):
+    """Delays from each ramp crossing the threshold to its comparator output at vdd/2."""
+    time, (ramp1, ramp2, threshold, set_out, reset_out) = read_wrdata(path, 5)
+    delays = []
+    for ramp, output in ((ramp1, set_out), (ramp2, reset_out)):
+        difference = [r - v for r, v in zip(ramp, threshold)]
+        inputs = crossings(time, difference, 0.0, "rise")[skip:]
+        outputs = crossings(time, output, vdd / 2, "rise")
+        if len(inputs) < 3:
+            raise MeasureError(f"{path}: {len(inputs)} threshold crossings after the first {skip}")
+        pairs = []
+        for edge in inputs:
+            later = [out for out in outputs if out >= edge]
+            if not later:
+                continue
+            pairs.append(later[0] - edge)
+        if len(pairs) < 3:
+            raise MeasureError(f"{path}: comparator output follows only {len(pairs)} crossings")
+        delays.append(mean(pairs))
+    return delays
+
+
+def bench_comparator(folder):
+    meta = read_meta(os.path.join(folder, "comparator.meta"))
+    result = {}
+    for code in (0, 64, 127):
+        delays = comparator_delays(os.path.join(folder, f"comparator_{code}.txt"), meta["vdd"])
+        result[f"delay{code}_ns"] = 1e9 * max(delays)
+    result["delay_ns"] = max(result.values())
+    return result
+
+
+BENCHES = {
+    "osc": bench_osc,
+    "line": bench_line,
+    "ripple": bench_ripple,
+    "startup": bench_startup,
+    "trim": bench_trim,
+    "drift": bench_drift,
+    "comparator": bench_comparator,
+    "bias": bench_bias,
+    "mirror": bench_mirror,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: jarro_measure.py {{{'|'.join(BENCHES)}}} [run folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"jarro_measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
