@@ -5,8 +5,10 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := jarro_bias jarro_mirror jarro_ladder jarro_caps jarro_comparator jarro_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist osc test clean
+.PHONY: all netlist osc test measure-test signoff review-runs clean
 
 all: osc
 
@@ -19,6 +21,26 @@ build/spice/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(@D)) -N $(@F) $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# Run the main job: the whole oscillator at mid code at tt
+osc: netlist
+	signoff sim signoff/jarro.toml osc --corner tt
+
+measure-test:
+	$(PYTHON) -m pytest -v tests
+
+# Run every sign-off configuration whole
+signoff: netlist
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+test: netlist measure-test signoff
+
+# Record the runs that the design review asks for beyond sign-off
+review-runs: netlist
+	bash tools/review_runs.sh > doc/review-runs.txt
 
 clean:
 	rm -rf build

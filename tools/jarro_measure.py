@@ -285,7 +285,9 @@ def bench_ripple(folder):
         raise MeasureError("ripple.meta: no phases")
     pooled, result = [], {}
     for phase in range(phases):
-        record = ripple_record(os.path.join(folder, f"ripple_{phase}.txt"), meta["vdd"], meta["t_on"])
+        if f"t_on{phase}" not in meta:
+            raise MeasureError(f"ripple.meta: no start time for phase {phase}")
+        record = ripple_record(os.path.join(folder, f"ripple_{phase}.txt"), meta["vdd"], meta[f"t_on{phase}"])
         result[f"phase{phase}_pp_pct"] = spread_pct(record)
         pooled += record
     result["period_pp_pct"] = spread_pct(pooled)

@@ -1,0 +1,26 @@
+* JARRO testbench harness
+
+* supply through 1 Ohm
+rsupply vsup vdd 1
+
+* trim code through 1 kOhm, following the supply
+ecode6 code6 0 vsup 0 {floor(code/64)-2*floor(code/128)}
+ecode5 code5 0 vsup 0 {floor(code/32)-2*floor(code/64)}
+ecode4 code4 0 vsup 0 {floor(code/16)-2*floor(code/32)}
+ecode3 code3 0 vsup 0 {floor(code/8)-2*floor(code/16)}
+ecode2 code2 0 vsup 0 {floor(code/4)-2*floor(code/8)}
+ecode1 code1 0 vsup 0 {floor(code/2)-2*floor(code/4)}
+ecode0 code0 0 vsup 0 {code-2*floor(code/2)}
+rcode6 code6 trim6 1k
+rcode5 code5 trim5 1k
+rcode4 code4 trim4 1k
+rcode3 code3 trim3 1k
+rcode2 code2 trim2 1k
+rcode1 code1 trim1 1k
+rcode0 code0 trim0 1k
+
+xdut vdd 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk jarro
+
+* clock load: a flip-flop clock pin and 50 fF
+xsampler clk 0 0 0 vdd vdd sampled sky130_fd_sc_hd__dfxtp_1
+cclock clk 0 50f

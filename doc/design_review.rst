@@ -1,0 +1,121 @@
+JARRO design review
+===================
+
+The plan was reviewed against the specification before design work started, and a
+second set of cases was found later by reading the plan. Each finding below has the case
+that fails, its severity, the fix or the reason there is none, and the test or run that
+covers it. "signoff run" means ``signoff run signoff/jarro.toml``, which CI runs whole;
+"make review-runs" writes ``doc/review-runs.txt``. Figures quoted here come from the
+schematic netlists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - With N_0 = 60, code 64 lands at about 1.1 MHz at tt and over 1.40 MHz at ff_hot.
+     - serious
+     - N_0 = 24, N_L = 64, R_L about 430 kOhm, C about 1.55 pF, centred at code 64 at tt
+       with the comparator and latch delay included.
+     - signoff run: rows function_tt and function (osc at every corner), trim_min and
+       trim_max (trim at -40 and 85 C at every corner, so ss_cold at 85 C too).
+       The calibration run at ff_hot is open until the model and the logic exist.
+   * - R2
+     - At ss, 85 C and code 127 any delay over 28 ns pulls f(127) under 1.25 MHz.
+     - serious
+     - Delay budget of 25 ns at ss 1.62 V at both temperatures at the code-127 slope.
+     - signoff run: comparator bench (delay at codes 0, 64 and 127 in the running
+       oscillator) at ss_cold; make review-runs: the same at ss 1.62 V and 85 C.
+   * - R3
+     - On a 100 us ramp the oscillator runs before 1.62 V, so "first good period less the
+       time of 1.62 V" goes negative; a measure on v(vdd) = 1.62 can miss at ss_cold.
+     - serious
+     - t_ref = tramp x 1.62 / vdd is computed, not measured. Start-up is the end of the
+       first period beginning at or after t_ref after which every period is within 2% of
+       the settled one, less t_ref. Bias settling counts from t_ref or the release, 0 if
+       settled before. A missing crossing fails.
+     - tests/test_measure.py: late start (7 us late gives 8 us with 1 us periods), early
+       running (one period), a slipped period (start moves past it), no crossing (fails),
+       a bias that never starts (fails).
+   * - R4
+     - A PMOS series switch starves the cascode at ss 1.62 V, -40 C, so I_C moves with the
+       supply.
+     - serious
+     - NMOS trim and steering switches with the gate at VDD when on.
+     - signoff run: row mirror_headroom (mirror bench, code 127, RAMP1 swept from 0 V to
+       VTH + 50 mV at -40 and 85 C, at every corner, ss_cold included); trim and line at
+       ss_cold.
+   * - R5
+     - One fixed delay in the model errs by about 1% of the period at the code ends.
+     - serious
+     - Delay as a + b / sqrt(dV/dt) fitted per corner from the comparator runs at the
+       slopes of codes 0, 64 and 127.
+     - Open: the model is not built yet (signoff/pending).
+   * - R6
+     - A calibration error printed in MHz passes a 50% error as 0.5.
+     - serious
+     - Figure is 100 abs(f - 1.000) / 1.000 from the model's period; fails when done
+       never rises or range_error is set.
+     - Open: the model and the calibration logic are not built yet (signoff/pending).
+   * - R7
+     - With a PTAT threshold VTH is about 0.39 V at -40 C, and a 2 mV comparator ripple
+       budget gives about 1.8% peak to peak.
+     - serious
+     - Ripple budget at the lowest VTH.
+     - signoff run: ripple at ss_cold; osc prints vth_v at every corner.
+   * - R8
+     - A bench that measures a few microseconds after a supply ramp still sees VTH
+       settling; the first period is about 13% long.
+     - serious
+     - Periodic benches start at full supply with .ic on the ramps and the latch and
+       without uic, and check that the first and last five periods agree within 0.05%.
+     - tests/test_measure.py (a drifting record fails); make review-runs: ripple at tt
+       with no ripple reads under 0.1%.
+   * - R9
+     - With I_u cancelling, the period follows R_L C, and res_high_po moves about 6% from
+       -40 to 85 C, four times the drift stretch row.
+     - finding on the budget
+     - None yet. The expected miss is recorded; a threshold or current with the opposite
+       temperature coefficient is the route to the stretch row.
+     - signoff run: drift at tt (stretch row, printed).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1
+     - At ff_hot ten ripple cycles are 0.77% shorter than the oscillator period, so each
+       crossing slides until it sits where the ripple gives exactly that period, and the
+       oscillator locks. Forty locked periods read near 0% on a circuit that fails, and
+       the 0.05% settling check favours such a record.
+     - serious
+     - The ripple bench settles on a clean supply, checks settling only there, then
+       starts the ripple at eight phases of its cycle. Each 40-period record begins with
+       the period in progress when the ripple starts, and the peak to peak is taken over
+       all eight records together.
+     - signoff run: row ripple at every corner; tests/test_measure.py: a record that pulls
+       into lock is caught when pooled with one that swings, in either order.
+   * - C2
+     - A search interrupted by stopping the crystal freezes the logic on a trial code,
+       35% fast at tt, and the stored good code is lost.
+     - serious
+     - The calibration logic must save the code before each search, restore it on a
+       cancel input and on range_error, and the datasheet must say that the crystal may
+       stop only while busy is low. A cancel at every step of the search is to be tested.
+     - Open: the calibration logic is not built yet (signoff/pending).
