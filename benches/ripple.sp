@@ -6,7 +6,7 @@ JARRO ripple bench
 * ripple_vpp starts at one of eight phases of its own cycle. Starting at
 * several phases keeps a run that pulls into lock with the ripple from
 * reading a falsely small deviation.
-.param code=64 ripple_vpp=50m ripple_period={1/13e6} t_clean=20u phase=0
+.param code=64 ripple_vpp=50m ripple_period={1/13e6} t_clean=1 phase=0
 .param t_on={t_clean + phase*ripple_period/8}
 .csparam supply = {vdd}
 .csparam start = {t_on}
@@ -21,14 +21,26 @@ vcentre centred 0 pulse(0 {-ripple_vpp/2} {t_on} 1n 1n 1 2)
 save v(clk)
 echo "vdd = $&supply" > ripple.meta
 echo "phases = 8" >> ripple.meta
+
+* size the records from the clean period: 13 periods clean, 41 rippled
+* Keep loop vectors in the const plot, because each tran makes a new current plot.
+let half = supply / 2
+tran 5n 6u
+meas tran two_periods trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=4
+setplot const
+let period = tran1.two_periods / 2
+let clean = 13 * period
+alterparam t_clean = $&clean
+
 let phase_index = 0
 while phase_index < 8
   alterparam phase = $&phase_index
   reset
-  let stop = start + 62u
+  let stop = start + 41 * period
   tran 5n $&stop
   wrdata ripple_{$&phase_index}.txt v(clk)
   echo "t_on{$&phase_index} = $&start" >> ripple.meta
+  setplot const
   let phase_index = phase_index + 1
 end
 .endc

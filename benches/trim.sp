@@ -13,7 +13,7 @@ save v(clk)
 * run both code ends
 alterparam code=0
 reset
-tran 5n 40u
+tran 5n 70u
 wrdata trim_0.txt v(clk)
 alterparam code=127
 reset

@@ -92,7 +92,7 @@ def test_ripple_clean_supply_reads_zero():
 def test_ripple_needs_forty_periods(tmp_path):
     shutil.copy(os.path.join(CASES, "ripple_none", "ripple_0.txt"), tmp_path)
     with open(tmp_path / "ripple.meta", "w") as handle:
-        handle.write("vdd = 1.8\nt_on = 30.25e-6\nphases = 1\n")
+        handle.write("vdd = 1.8\nt_on0 = 30.25e-6\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="need 40"):
         measure.bench_ripple(str(tmp_path))
 

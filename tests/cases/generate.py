@@ -115,20 +115,20 @@ def make_ripple():
     for phase, period_list in enumerate((swinging, locking)):
         edges = edges_from_periods(0.5e-6, period_list)
         write_traces(folder, f"ripple_{phase}.txt", [clock(edges, 0.5, 1.8, edges[-1] + 0.2e-6)])
-    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on": t_on, "phases": 2})
+    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "t_on1": t_on, "phases": 2})
 
     # Make the same two phases in the other order
     folder = case("ripple_lock_swapped")
     for phase in (0, 1):
         shutil.copy(os.path.join(HERE, "ripple_lock", f"ripple_{phase}.txt"),
                     os.path.join(folder, f"ripple_{1 - phase}.txt"))
-    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on": t_on, "phases": 2})
+    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "t_on1": t_on, "phases": 2})
 
     # Make a clean supply: every period equal
     folder = case("ripple_none")
     edges = steady(period, 60)
     write_traces(folder, "ripple_0.txt", [clock(edges, 0.5, 1.8, edges[-1] + 0.2e-6)])
-    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on": t_on, "phases": 1})
+    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "phases": 1})
 
 
 def make_startup():

@@ -1,0 +1,134 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=VBP}
+C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VBPC}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA L=20 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=PA}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
+T {128 units, twice MPB: the extra diode gm sets the start-up time constant on VBP (about 25 pF)} 230 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MPAC L=2 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l5 lab=VBP}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=VBPC}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l7 lab=PA}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
+T {mirror cascode: units here sit at the same VSD as in the array} 490 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB L=20 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 30 0 0 {name=l9 lab=PB}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=VBP}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=VDD}
+T {64 units: MPA to MPB is 2:1} 750 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPBC L=2 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l13 lab=VGN}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l14 lab=VBPC}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l15 lab=PB}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
+T {as MPAC} 1010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MN1 L=1 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l17 lab=VGN}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=VGN}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l20 lab=VSS}
+T {4 NMOS units: inversion coefficient about 0.1 at 1.15 uA} 1270 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN2 L=1 W=10 nf=2 mult=38 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VBP}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VGN}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VRB}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
+T {76 fingers of the MN1 unit, K = 76/4 x 64/128 = 9.5. Two fingers share a drain to halve the junction on VBP} 1530 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 0 0 0 {name=RB1 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1760 -30 0 0 {name=l25 lab=VRB}
+C {devices/lab_pin.sym} 1760 30 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l27 lab=VSS}
+T {ladder segment, R_B = 1 || 3 = 0.75 segments for 128 I_u: VTH follows R_L / R_B} 1790 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=RB2 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l28 lab=VRB}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l29 lab=RB}
+C {devices/lab_pin.sym} 2000 0 0 0 {name=l30 lab=VSS}
+T {series string of three, in parallel with RB1} 2050 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB3 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=RB}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=RC}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=VSS}
+T {second of the string} 230 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=MPC L=20 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 230 0 0 {name=l34 lab=VBPC}
+C {devices/lab_pin.sym} 440 200 0 0 {name=l35 lab=VBPC}
+C {devices/lab_pin.sym} 480 170 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l37 lab=VDD}
+T {4 units at 4 I_u each: VSG exceeds the cascode VSG by 0.18 to 0.33 V} 490 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MNC L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 170 0 0 {name=l38 lab=VBPC}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l39 lab=VGN}
+C {devices/lab_pin.sym} 740 230 0 0 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 740 200 0 0 {name=l41 lab=VSS}
+T {one NMOS unit: 16 I_u} 750 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MPX L=20 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l42 lab=SENSE}
+C {devices/lab_pin.sym} 960 200 0 0 {name=l43 lab=VBP}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l45 lab=VDD}
+T {4 mirror units: raise SENSE as VBP nears its final value, soon enough to end the kick before it overshoots} 1010 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MNX L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 170 0 0 {name=l46 lab=SENSE}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l47 lab=VBPC}
+C {devices/lab_pin.sym} 1260 230 0 0 {name=l48 lab=VGN}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l49 lab=VSS}
+T {weak, on only while VBPC is near VDD: about 5 nA once running (W=0.42 L=20 fails the ss DC solution at 0 V)} 1270 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l50 lab=START}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l51 lab=SENSE}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l53 lab=VDD}
+T {raises START while SENSE is low} 1530 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=MNS L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 170 0 0 {name=l54 lab=START}
+C {devices/lab_pin.sym} 1740 200 0 0 {name=l55 lab=VGN}
+C {devices/lab_pin.sym} 1780 230 0 0 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l57 lab=VSS}
+T {NMOS unit: holds START low once VGN is up} 1790 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 170 0 0 {name=l58 lab=VBP}
+C {devices/lab_pin.sym} 2000 200 0 0 {name=l59 lab=START}
+C {devices/lab_pin.sym} 2040 230 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 2040 200 0 0 {name=l61 lab=VSS}
+T {L=4 slews VBP in about 1 us. L=1 overshoots the current about 2x and L=8 leaves 2 us of dead time} 2050 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNKC L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l62 lab=VBPC}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l63 lab=START}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l65 lab=VSS}
+T {weaker than MNK: pulls VBPC down so the cascodes conduct, but more gently so SENSE is pushed less far below ground} 230 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 400 0 0 {name=MCP L=10 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 430 0 0 {name=l66 lab=VDD}
+C {devices/lab_pin.sym} 440 400 0 0 {name=l67 lab=VBP}
+C {devices/lab_pin.sym} 480 370 0 0 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l69 lab=VDD}
+T {MOS decoupling of VBP to VDD, about 3 pF beside the unit gates} 490 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MCPC L=10 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 430 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l71 lab=VBPC}
+C {devices/lab_pin.sym} 740 370 0 0 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 740 400 0 0 {name=l73 lab=VDD}
+T {MOS decoupling of VBPC to VDD, about 1.5 pF} 750 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RB4 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 370 0 0 {name=l74 lab=RC}
+C {devices/lab_pin.sym} 980 430 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 960 400 0 0 {name=l76 lab=VSS}
+T {last of the string} 1010 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 370 0 0 {name=l77 lab=START}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l78 lab=SENSE}
+C {devices/lab_pin.sym} 1260 430 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l80 lab=VSS}
+T {inverter with MPU: drops START as soon as SENSE rises, before VGN has charged} 1270 440 0 0 0.15 0.15 {}
+T {Beta-multiplier current reference} -400 -600 0 0 0.25 0.25 {}
+T {Each mirror unit (W=0.42 L=20) under VBP and VBPC carries I_u, about 18 nA at tt.} -400 -570 0 0 0.25 0.25 {}
