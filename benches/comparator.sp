@@ -13,7 +13,7 @@ vsup vsup 0 {vdd}
 save v(xdut.ramp1) v(xdut.ramp2) v(xdut.vth) v(xdut.s) v(xdut.r)
 alterparam code=0
 reset
-tran 1n 20u
+tran 1n 36u
 wrdata comparator_0.txt v(xdut.ramp1) v(xdut.ramp2) v(xdut.vth) v(xdut.s) v(xdut.r)
 alterparam code=64
 reset

@@ -131,9 +131,27 @@ def test_bias_ramp_is_worst():
     assert figures["start_us"] == pytest.approx(0.5 + 0.5 * 3.912 - 0.9, abs=0.01)
 
 
-def test_bias_that_never_starts_fails():
-    with pytest.raises(measure.MeasureError, match="never started"):
-        run("bias", "bias_dead")
+def test_bias_that_never_starts_reads_the_whole_record():
+    figures = run("bias", "bias_dead")
+    assert figures["release_us"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["start_us"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_bias_reference_time_past_record_fails(tmp_path):
+    for name in ("bias_ramp1u.txt", "bias_ramp100u.txt", "bias_release.txt"):
+        shutil.copy(os.path.join(CASES, "bias_ramp_worst", name), tmp_path)
+    with open(tmp_path / "bias.meta", "w") as handle:
+        handle.write("vdd = 1.8\nfloor = 1e-7\ntramp_fast = 1e-6\ntramp_slow = 1e-4\nt_release = 90e-6\n")
+    with pytest.raises(measure.MeasureError, match="past the end"):
+        measure.bench_bias(str(tmp_path))
+
+
+def test_ripple_phase_without_start_time_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "ripple_none", "ripple_0.txt"), tmp_path)
+    with open(tmp_path / "ripple.meta", "w") as handle:
+        handle.write("vdd = 1.8\nphases = 1\n")
+    with pytest.raises(measure.MeasureError, match="no start time"):
+        measure.bench_ripple(str(tmp_path))
 
 
 # Mirror and comparator

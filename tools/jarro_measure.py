@@ -53,7 +53,7 @@ def read_meta(path):
     values = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
-            if not line.strip():
+            if not line.strip() or line.startswith("#"):
                 continue
             name, equals, text = line.partition("=")
             try:
@@ -174,10 +174,17 @@ def start_time(rises, t_ref, settled_period, tolerance=0.02):
 def settle_time(time, value, t_ref, floor, tolerance=0.02):
     """Time from t_ref after which value stays within tolerance of its final value
     (the mean of the record's last 2%), 0 if settled before t_ref."""
+    if t_ref >= time[-1]:
+        raise MeasureError(f"reference time {t_ref:.4g} s is past the end of the record")
     tail = [v for t, v in zip(time, value) if t >= time[-1] - 0.02 * (time[-1] - time[0])]
     final = mean(tail)
+
+    # A reference still off at the end has not started within the record, so the
+    # record's length after t_ref is the least that the true figure can be.
     if final < floor:
-        raise MeasureError(f"final value {final:.4g} is under the floor {floor:.4g}: never started")
+        print(f"final value {final:.4g} is under the floor {floor:.4g}: never started, "
+              f"figure is the record length after t_ref", file=sys.stderr)
+        return time[-1] - t_ref
     band = tolerance * final
     last_out = None
     for index in range(len(time) - 1, -1, -1):

@@ -34,7 +34,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=MINP
 L=2
 W=5
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} 120 -370 0 1 {name=l11 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l12 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {input pair, LVT for headroom at 0.44 V and 1.62 V, 40 um2 for offset, weak inversion for gm, body at VDD to keep kickback off INN} 190 -420 0 0 0.2 0.2 {}
+T {input pair, LVT for headroom at 0.44 V and 1.62 V, weak inversion for gm, body at VDD to keep kickback off INN. 10 um2 only, because the gate capacitance loads the ramp and moves with VDD} 190 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MINN
 L=2
 W=5
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -52,6 +52,7 @@ def value_at(trace, at):
 
 def write_meta(folder, name, values):
     with open(os.path.join(folder, name), "w") as handle:
+        handle.write(HEADER)
         for key, value in values.items():
             handle.write(f"{key} = {value}\n")
 
