@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist osc test measure-test signoff review-runs clean
+.PHONY: all netlist osc blocks test measure-test signoff review-runs clean
 
 all: osc
 
@@ -25,6 +25,16 @@ build/spice/%.spice: xschem/%.sch
 # Run the main job: the whole oscillator at mid code at tt
 osc: netlist
 	signoff sim signoff/jarro.toml osc --corner tt
+
+# Run the block testbenches at tt from a configuration that adds them to the sign-off one
+BLOCK_BENCHES := bias_tb ladder_tb mirror_tb caps_tb comparator_tb latch_tb
+blocks: netlist
+	@mkdir -p build
+	@cp signoff/jarro.toml build/blocks.toml
+	@for bench in $(BLOCK_BENCHES); do \
+		printf '\n[[bench]]\nname = "%s"\ndeck = "benches/blocks/%s.sp"\n' $$bench $$bench >> build/blocks.toml; \
+	done
+	@for bench in $(BLOCK_BENCHES); do signoff sim build/blocks.toml $$bench --corner tt || exit 1; done
 
 measure-test:
 	$(PYTHON) -m pytest -v tests

@@ -1,0 +1,53 @@
+# JARRO design notes
+
+Each entry is a failure met while building the first-cut circuit, with its cause and the fix. Figures come from the schematic netlists.
+
+## Bias
+
+**Cascode bias collapsed.** The first cascode-bias branch was a series stack of five units on one NMOS unit. A stack of five is five times weaker than one unit, so VBPC fell to 14 mV. The branch is now four units in parallel, diode-connected.
+
+**Start-up leg drew static current.** An always-on PMOS stack on START drew 130 nA, and its switching point sat within 30 mV of the running VGN. START is now driven from SENSE, which mirror units pull up and a weak NMOS gated by VBPC pulls down, leaving about 3 nA.
+
+**Operating point failed at ss.** An nfet_01v8 of W = 0.42, L = 20 made the DC solution fail at ss with the supply at 0 V. MNX is W = 0.5.
+
+**Two ports on one wire.** Joining ITH and VTH with a wire in xschem leaves VTH unconnected in the netlist. The ladder isolates VTH with one resistor segment and a capacitor of its own, which carry no DC current.
+
+**Slow settling with the real loads.** With the 215-unit array, the ladder and both comparators on VBP, the threshold current overshot up to 3.5 times after the kick and settled with a 2.3 us time constant shared by VBP, VBPC and VGN, so the bias bench read 11.4 us after a 1 us ramp and 12.1 us after release against 10 us. The slow mode is the 25 pF on VBP against the diode's weak-inversion gm. The diode side now has 128 units (MN2 and R_B scaled to keep I_u), an inverter on SENSE ends the kick as soon as the mirror conducts, and the kick transistors are longer (MNK L = 4, MNKC L = 8). The worst figure is now 6.5 us at ss_cold. A stronger VBPC branch and a 96/96 mirror were tried first and did not help.
+
+**Trapezoidal ringing in the ammeter.** With a strong kick the bench's ammeter current alternated by 2 to 4% from step to step for about 20 us while V(ITH) stayed still. It is integration error in a capacitor loop closed through the 1 Ohm supply resistor. The gentler kick keeps it under about 0.8%.
+
+## Mirror and caps
+
+**Switches too narrow.** With W = 0.42 nfet_01v8 trim and steering switches, I_C fell by 29% at ss 1.62 V, -40 C with the ramp at 0.65 V, because bits 5 and 6 starved under body effect. Trim and dump switches are now 2/0.5 and the steering switches 1/0.15 low-Vt.
+
+**Simulation time.** With one device a unit (430 units and cascodes) an oscillator run took 160 s at tt. Each group of units is now one kit device with mult=N, which brought it to 27 s. The cost is that a group has one mismatch draw, so the trim's differential nonlinearity under mismatch is pessimistic until the drawn array, which has a device a unit, is extracted.
+
+## Comparator and latch
+
+**Current sources did not scale from the unit.** A pfet of W = 12, L = 4 carried 17 times the unit current instead of 143 times. Every current source is now built of W = 0.42, L = 8 devices with mult=N, which holds the ratio within 0.78 to 1.1 of tt over the corners.
+
+**Regular-Vt input pair had no headroom.** Its VSG is about 1.22 V at ss_cold, so the tail would need more than 1.62 V. The pair is pfet_01v8_lvt (VSG about 0.74 V there).
+
+**Kickback on VTH.** With the pair's body tied to the tail, 8 to 15 mV of kickback reached INN because the gate-to-well capacitance follows the tail. The body is tied to VDD, which brings it to 2 to 5 mV.
+
+**Early trip at ss 85 C and ff_hot.** With W = 1, L = 4 loads D1 rose to about 1.0 V, the input device entered triode near the threshold, and the trip point moved 20 to 30 mV early. The loads are W = 2.
+
+**Ngspice model check outside signoff.** The kit's models stop with "Pclm not positive" at ss unless `set ng_nomodcheck` and `ngbehavior=hsa` are in the start-up file.
+
+## Whole circuit
+
+**First frequency 0.91 MHz at tt.** The ramp carries about 0.2 pF more than the capacitor budget allowed, mostly the comparator's input and the SUM node's charge. The MIM capacitors were resized until code 64 gave 1.000 MHz at tt.
+
+**Period jitter from the time step.** At reltol = 1e-4 the period moved by 0.2% from cycle to cycle, which fails the 0.05% settling check and hides the ripple figure. Every bench runs at reltol = 1e-5 (about 0.01% peak to peak on a clean supply).
+
+**Ripple bench lost its loop index.** Each tran opens a new current plot, so a vector made with let before it is not found after it. The loop vectors are kept in the const plot.
+
+**Frequency moved 2% over the supply.** The line bench read 1.98% at tt against 0.6%. The mirror ratio and VTH / I_C were exact to 1e-6, and the comparator delay moved only 0.7 ns. An AC measurement at the ramp node showed the cause: the comparator's 40 um² input pair loaded each ramp with 128 fF at 1.62 V and 93 fF at 1.98 V. The pair is now 10 um², which leaves a 7 fF change, and the line figure fell to 0.47% at tt, 0.41% at ss_cold and 0.10% at ff_hot, inside the 0.6% limit at the first attempt. The offset sigma grows to about 4 mV, which moves the duty cycle by well under 1% (the 20 mismatch samples read 49.26 to 50.56%). The MIM capacitors were resized again for 1.000 MHz.
+
+**A reference that never starts gave no figure.** The bias measurement stopped with an error when the current never left zero, so the planted start-up fault produced no failing value. The figure is now the record's length after t_ref, which is the least the real start-up time can be and fails the 10 us limit.
+
+## Expected misses
+
+**Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and reads 6.1 to 6.4% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. Closing it needs a threshold or current with the opposite coefficient.
+
+**Comparator delay.** The stretch row asks for 5 ns and the first cut takes 15.1 ns at tt and 24.5 ns at ss_cold (code 0), as the design review expected at this current. At the code-127 slope it takes 20.6 ns at ss_cold and 15.1 ns at ss 1.62 V, 85 C, inside the 25 ns budget.
