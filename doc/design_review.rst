@@ -80,7 +80,7 @@ First review
      - Periodic benches start at full supply with .ic on the ramps and the latch and
        without uic, and check that the first and last five periods agree within 0.05%.
      - tests/test_measure.py (a drifting record fails); make review-runs: ripple at tt
-       with no ripple reads under 0.1%.
+       with no ripple reads 0.0045%, under 0.1%.
    * - R9
      - With I_u cancelling, the period follows R_L C, and res_high_po moves about 6% from
        -40 to 85 C, four times the drift stretch row.

@@ -132,3 +132,9 @@ C {devices/lab_pin.sym} 1260 400 0 0 {name=l80 lab=VSS}
 T {inverter with MPU: drops START as soon as SENSE rises, before VGN has charged} 1270 440 0 0 0.15 0.15 {}
 T {Beta-multiplier current reference} -400 -600 0 0 0.25 0.25 {}
 T {Each mirror unit (W=0.42 L=20) under VBP and VBPC carries I_u, about 18 nA at tt.} -400 -570 0 0 0.25 0.25 {}
+C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
+m=1
+value=5f}
+C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=VGN}
+C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
+T {estimated wire load, VGN runs to the 76 fingers of MN2} -1960 -1960 0 0 0.2 0.2 {}

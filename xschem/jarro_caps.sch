@@ -59,16 +59,14 @@ T {1/0.15: matches MR1} 660 -110 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 -400 0 0 {name=CW1
 m=1
 value=25f
-footprint=1206
-device="ceramic capacitor"}
+}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l13 lab=RAMP1}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l14 lab=VSS}
 T {estimated wire load, RAMP1 to comparator} 1240 -360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 -400 0 0 {name=CW2
 m=1
 value=25f
-footprint=1206
-device="ceramic capacitor"}
+}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l15 lab=RAMP2}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l16 lab=VSS}
 T {estimated wire load, RAMP2 to comparator} 1640 -360 0 0 0.2 0.2 {}

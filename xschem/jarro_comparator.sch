@@ -182,3 +182,21 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l40 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {output inverter} 1090 -270 0 0 0.2 0.2 {}
+C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
+m=1
+value=2f}
+C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=TAIL}
+C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
+T {estimated wire load} -1960 -1960 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1700 -2000 0 0 {name=CWIRE2
+m=1
+value=2f}
+C {devices/lab_pin.sym} -1700 -2030 0 0 {name=lwire2a lab=X}
+C {devices/lab_pin.sym} -1700 -1970 0 0 {name=lwire2b lab=VSS}
+T {estimated wire load} -1660 -1960 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1400 -2000 0 0 {name=CWIRE3
+m=1
+value=2f}
+C {devices/lab_pin.sym} -1400 -2030 0 0 {name=lwire3a lab=Y}
+C {devices/lab_pin.sym} -1400 -1970 0 0 {name=lwire3b lab=VSS}
+T {estimated wire load} -1360 -1960 0 0 0.2 0.2 {}

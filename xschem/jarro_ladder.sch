@@ -82,3 +82,9 @@ C {devices/lab_pin.sym} 1760 230 0 0 {name=l43 lab=VSS}
 T {20x20 um, about 0.8 pF: takes the comparators' kickback} 1790 240 0 0 0.15 0.15 {}
 T {Threshold ladder} -400 -600 0 0 0.25 0.25 {}
 T {VTH = 64 I_u R_L at DC.} -400 -570 0 0 0.25 0.25 {}
+C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
+m=1
+value=5f}
+C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=ITH}
+C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
+T {estimated wire load, strap from the string to C_F} -1960 -1960 0 0 0.2 0.2 {}

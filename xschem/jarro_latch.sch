@@ -38,3 +38,9 @@ C {sky130_stdcells/buf_2.sym} 500 -150 0 0 {name=XCLK VGND=VSS VNB=VSS VPB=VDD V
 C {devices/lab_pin.sym} 460 -150 0 0 {name=l20 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 540 -150 0 1 {name=l21 sig_type=std_logic lab=CLK}
 T {buffer for the flip-flop clock and 50 fF} 440 -100 0 0 0.2 0.2 {}
+C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
+m=1
+value=3f}
+C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=Q}
+C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
+T {estimated wire load, Q fans out to four cells} -1960 -1960 0 0 0.2 0.2 {}

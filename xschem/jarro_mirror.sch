@@ -488,16 +488,14 @@ T {LVT 1/0.15: matches MS1} 2060 -660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 -700 0 0 {name=CWS
 m=1
 value=40f
-footprint=1206
-device="ceramic capacitor"}
+}
 C {devices/lab_pin.sym} 2600 -730 0 0 {name=l97 lab=SUM}
 C {devices/lab_pin.sym} 2600 -670 0 0 {name=l98 lab=VSS}
 T {estimated wire load, SUM spans the array} 2640 -660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3000 -700 0 0 {name=CWB[6:0]
 m=1
 value=20f
-footprint=1206
-device="ceramic capacitor"}
+}
 C {devices/lab_pin.sym} 3000 -730 0 0 {name=l99 lab=BIT[6:0]}
 C {devices/lab_pin.sym} 3000 -670 0 0 {name=l100 lab=VSS}
 T {estimated wire load, bit straps} 3040 -660 0 0 0.2 0.2 {}
