@@ -33,8 +33,8 @@ First review
      - serious
      - Delay budget of 25 ns at ss 1.62 V at both temperatures at the code-127 slope.
      - signoff run: comparator bench (delay at codes 0, 64 and 127 in the running
-       oscillator) at ss_cold, 20.6 ns at code 127; make review-runs: the same at ss
-       1.62 V and 85 C, 15.1 ns at code 127. trim_max reads 1.306 MHz at ss_cold, 85 C.
+       oscillator) at ss_cold, 22.7 ns at code 127; make review-runs: the same at ss
+       1.62 V and 85 C, 16.5 ns at code 127. trim_max reads 1.308 MHz at ss_cold, 85 C.
    * - R3
      - On a 100 us ramp the oscillator runs before 1.62 V, so "first good period less the
        time of 1.62 V" goes negative; a measure on v(vdd) = 1.62 can miss at ss_cold.
@@ -71,7 +71,7 @@ First review
        budget gives about 1.8% peak to peak.
      - serious
      - Ripple budget at the lowest VTH.
-     - signoff run: ripple at ss_cold (0.37%); osc prints vth_v at every corner (0.395 V
+     - signoff run: ripple at ss_cold (0.32%); osc prints vth_v at every corner (0.395 V
        at ss_cold, 0.499 V at tt, 0.597 V at ff_hot).
    * - R8
      - A bench that measures a few microseconds after a supply ramp still sees VTH
@@ -80,14 +80,14 @@ First review
      - Periodic benches start at full supply with .ic on the ramps and the latch and
        without uic, and check that the first and last five periods agree within 0.05%.
      - tests/test_measure.py (a drifting record fails); make review-runs: ripple at tt
-       with no ripple reads 0.0045%, under 0.1%.
+       with no ripple reads 0.0054%, under 0.1%.
    * - R9
      - With I_u cancelling, the period follows R_L C, and res_high_po moves about 6% from
        -40 to 85 C, four times the drift stretch row.
      - finding on the budget
      - None yet. The expected miss is recorded; a threshold or current with the opposite
        temperature coefficient is the route to the stretch row.
-     - signoff run: drift at every corner (stretch row, printed): 6.1 to 6.4%.
+     - signoff run: drift at every corner (stretch row, printed): 6.0 to 6.3%.
 
 Second review
 -------------
@@ -113,7 +113,7 @@ Second review
        all eight records together.
      - signoff run: row ripple at every corner; tests/test_measure.py: a record that pulls
        into lock is caught when pooled with one that swings, in either order. At ff_hot
-       the eight records of the first cut read 0.358 to 0.376% each, so this circuit
+       the eight records of the first cut read 0.337 to 0.353% each, so this circuit
        showed no lock.
    * - C2
      - A search interrupted by stopping the crystal freezes the logic on a trial code,

@@ -27,21 +27,21 @@ Every figure below comes from the schematic netlists (no layout is extracted yet
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 0.999 MHz | 0.819 / 1.256 MHz | ss_cold / ff_hot |
-| frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.47% | 0.47% | tt |
-| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.29% | 0.38% | ff_hot |
-| start-up after 1.62 V (startup) | at most 20 us | 6.3 us | 6.9 us | ss_cold, 1 us ramp |
-| bias settling (bias_startup) | at most 10 us | 4.9 us | 6.5 us | ss_cold |
-| duty cycle (duty) | 45 to 55% | 50.01% | 49.98% | ss_cold |
+| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.819 / 1.259 MHz | ss_cold / ff_hot |
+| frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.48% | 0.48% | tt |
+| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.21% | 0.36% | ff_hot |
+| start-up after 1.62 V (startup) | at most 20 us | 6.4 us | 7.0 us | ss_cold, 1 us ramp |
+| bias settling (bias_startup) | at most 10 us | 4.9 us | 6.6 us | ss_cold |
+| duty cycle (duty) | 45 to 55% | 50.00% | 49.98% | ss_cold |
 | duty cycle, 20 mismatch samples (duty_mismatch) | 45 to 55% | 49.26 to 50.56% | 49.26% | sample 13 |
 | supply current (current) | at most 60 uA | 27.4 uA | | tt only |
-| code 0 (trim_min) | at most 0.80 MHz | 0.288 MHz | 0.375 MHz | ff_hot, -40 C |
-| code 127 (trim_max) | at least 1.25 MHz | 1.638 MHz | 1.306 MHz | ss_cold, 85 C |
+| code 0 (trim_min) | at most 0.80 MHz | 0.289 MHz | 0.376 MHz | ff_hot, -40 C |
+| code 127 (trim_max) | at least 1.25 MHz | 1.641 MHz | 1.308 MHz | ss_cold, 85 C |
 | mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold |
-| drift, -40 to 85 C (stretch) | at most 1.5% | 6.33% | 6.38% (missed) | ff_hot |
-| comparator delay (stretch) | at most 5 ns | 15.1 ns | 24.5 ns (missed) | ss_cold, code 0 |
+| drift, -40 to 85 C (stretch) | at most 1.5% | 6.19% | 6.26% (missed) | ff_hot |
+| comparator delay (stretch) | at most 5 ns | 16.7 ns | 28.7 ns (missed) | ss_cold, code 0 |
 
-The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the drawn core and the datasheet.
+The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the drawn core and the datasheet.
 
 ## Running it
 

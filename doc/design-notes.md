@@ -12,7 +12,7 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 
 **Two ports on one wire.** Joining ITH and VTH with a wire in xschem leaves VTH unconnected in the netlist. The ladder isolates VTH with one resistor segment and a capacitor of its own, which carry no DC current.
 
-**Slow settling with the real loads.** With the 215-unit array, the ladder and both comparators on VBP, the threshold current overshot up to 3.5 times after the kick and settled with a 2.3 us time constant shared by VBP, VBPC and VGN, so the bias bench read 11.4 us after a 1 us ramp and 12.1 us after release against 10 us. The slow mode is the 25 pF on VBP against the diode's weak-inversion gm. The diode side now has 128 units (MN2 and R_B scaled to keep I_u), an inverter on SENSE ends the kick as soon as the mirror conducts, and the kick transistors are longer (MNK L = 4, MNKC L = 8). The worst figure is now 6.5 us at ss_cold. A stronger VBPC branch and a 96/96 mirror were tried first and did not help.
+**Slow settling with the real loads.** With the 215-unit array, the ladder and both comparators on VBP, the threshold current overshot up to 3.5 times after the kick and settled with a 2.3 us time constant shared by VBP, VBPC and VGN, so the bias bench read 11.4 us after a 1 us ramp and 12.1 us after release against 10 us. The slow mode is the 25 pF on VBP against the diode's weak-inversion gm. The diode side now has 128 units (MN2 and R_B scaled to keep I_u), an inverter on SENSE ends the kick as soon as the mirror conducts, and the kick transistors are longer (MNK L = 4, MNKC L = 8). The worst figure is now 6.6 us at ss_cold. A stronger VBPC branch and a 96/96 mirror were tried first and did not help.
 
 **Trapezoidal ringing in the ammeter.** With a strong kick the bench's ammeter current alternated by 2 to 4% from step to step for about 20 us while V(ITH) stayed still. It is integration error in a capacitor loop closed through the 1 Ohm supply resistor. The gentler kick keeps it under about 0.8%.
 
@@ -42,12 +42,16 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 
 **Ripple bench lost its loop index.** Each tran opens a new current plot, so a vector made with let before it is not found after it. The loop vectors are kept in the const plot.
 
-**Frequency moved 2% over the supply.** The line bench read 1.98% at tt against 0.6%. The mirror ratio and VTH / I_C were exact to 1e-6, and the comparator delay moved only 0.7 ns. An AC measurement at the ramp node showed the cause: the comparator's 40 um² input pair loaded each ramp with 128 fF at 1.62 V and 93 fF at 1.98 V. The pair is now 10 um², which leaves a 7 fF change, and the line figure fell to 0.47% at tt, 0.41% at ss_cold and 0.10% at ff_hot, inside the 0.6% limit at the first attempt. The offset sigma grows to about 4 mV, which moves the duty cycle by well under 1% (the 20 mismatch samples read 49.26 to 50.56%). The MIM capacitors were resized again for 1.000 MHz.
+**Frequency moved 2% over the supply.** The line bench read 1.98% at tt against 0.6%. The mirror ratio and VTH / I_C were exact to 1e-6, and the comparator delay moved only 0.7 ns. An AC measurement at the ramp node showed the cause: the comparator's 40 um² input pair loaded each ramp with 128 fF at 1.62 V and 93 fF at 1.98 V. The pair is now 10 um², which leaves a 7 fF change, and the line figure fell to 0.48% at tt, 0.44% at ss_cold and 0.11% at ff_hot, inside the 0.6% limit at the first attempt. The offset sigma grows to about 4 mV, which moves the duty cycle by well under 1% (the 20 mismatch samples read 49.26 to 50.56%). The MIM capacitors were resized again for 1.000 MHz.
 
 **A reference that never starts gave no figure.** The bias measurement stopped with an error when the current never left zero, so the planted start-up fault produced no failing value. The figure is now the record's length after t_ref, which is the least the real start-up time can be and fails the 10 us limit.
 
 ## Expected misses
 
-**Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and reads 6.1 to 6.4% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. Closing it needs a threshold or current with the opposite coefficient.
+**Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and reads 6.0 to 6.3% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. Closing it needs a threshold or current with the opposite coefficient.
 
-**Comparator delay.** The stretch row asks for 5 ns and the first cut takes 15.1 ns at tt and 24.5 ns at ss_cold (code 0), as the design review expected at this current. At the code-127 slope it takes 20.6 ns at ss_cold and 15.1 ns at ss 1.62 V, 85 C, inside the 25 ns budget.
+**Comparator delay.** The stretch row asks for 5 ns and the first cut takes 16.7 ns at tt and 28.7 ns at ss_cold (code 0), as the design review expected at this current. At the code-127 slope it takes 22.7 ns at ss_cold and 16.5 ns at ss 1.62 V, 85 C, inside the 25 ns budget. The 10 ns budget at tt is missed because X charges about 25 fF up to the second stage's trip point with the pair's small-signal current.
+
+## Figures
+
+The figures above come from the last `signoff run signoff/jarro.toml` on the schematic netlists and from `make review-runs` (`doc/review-runs.txt`), except where an entry gives a figure met before its fix.
