@@ -45,7 +45,8 @@ First review
        settled before. A missing crossing fails.
      - tests/test_measure.py: late start (7 us late gives 8 us with 1 us periods), early
        running (one period), a slipped period (start moves past it), no crossing (fails),
-       a bias that never starts (fails).
+       a bias that never starts (reads the whole record after t_ref, so it fails the
+       limit).
    * - R4
      - A PMOS series switch starves the cascode at ss 1.62 V, -40 C, so I_C moves with the
        supply.
