@@ -8,7 +8,8 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist osc blocks test measure-test signoff review-runs clean
+.PHONY: all netlist layout layout-png osc blocks test measure-test signoff review-runs \
+	crossings mismatch line-breakdown bench-times clean
 
 all: osc
 
@@ -22,13 +23,34 @@ build/spice/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) -N $(@F) $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
+# Draw the charging mirror in Magic and extract it with its parallel units merged
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/jarro_mirror.spice
+
+build/layout/jarro_mirror.gds: layout/jarro_mirror.tcl
+	@mkdir -p $(@D)
+	@rm -f $@ build/layout/jarro_mirror.mag
+	@echo "draw jarro_mirror"
+	@$(MAGIC) $< < /dev/null > build/layout/draw.log 2>&1; grep '^jarro_mirror:' build/layout/draw.log; \
+		test -s $@ || { cat build/layout/draw.log; exit 1; }
+
+build/layout/jarro_mirror.spice: build/layout/jarro_mirror.gds layout/extract.tcl
+	@rm -f $@
+	@echo "extract jarro_mirror"
+	@$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1; grep '^jarro_mirror:' build/layout/extract.log; \
+		grep -q '^\.subckt jarro_mirror ' $@ || { cat build/layout/extract.log; exit 1; }
+
+# Picture of the drawn core for the documents
+layout-png: build/layout/jarro_mirror.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/jarro_mirror.gds doc/jarro_mirror_layout.png
+
 # Run the main job: the whole oscillator at mid code at tt
-osc: netlist
+osc: netlist layout
 	signoff sim signoff/jarro.toml osc --corner tt
 
 # Run the block testbenches at tt from a configuration that adds them to the sign-off one
 BLOCK_BENCHES := bias_tb ladder_tb mirror_tb caps_tb comparator_tb latch_tb
-blocks: netlist
+blocks: netlist layout
 	@mkdir -p build
 	@cp signoff/jarro.toml build/blocks.toml
 	@for bench in $(BLOCK_BENCHES); do \
@@ -40,17 +62,43 @@ measure-test:
 	$(PYTHON) -m pytest -v tests
 
 # Run every sign-off configuration whole
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlist measure-test signoff
+test: netlist layout measure-test signoff
 
 # Record the runs that the design review asks for beyond sign-off
-review-runs: netlist
+review-runs: netlist layout
 	bash tools/review_runs.sh > doc/review-runs.txt
+
+# Record the crossings and the mismatch sweeps outside sign-off
+
+crossings: netlist layout
+	bash tools/crossings.sh
+
+mismatch: netlist layout
+	bash tools/mismatch.sh
+
+# Split the line figure into its contributors at the three corners
+BREAKDOWN := build/line/breakdown
+
+line-breakdown: netlist layout
+	@mkdir -p build/line
+	@cp signoff/jarro.toml build/line/breakdown.toml
+	@printf '\n[[bench]]\nname = "line_breakdown"\ndeck = "benches/line_breakdown.sp"\npost = "python3 tools/line_breakdown.py measure"\n' >> build/line/breakdown.toml
+	signoff sim build/line/breakdown.toml line_breakdown --corner tt,ss_cold,ff_hot -j 3 --out $(BREAKDOWN)
+	$(PYTHON) tools/line_breakdown.py report $(foreach corner,tt ss_cold ff_hot,$(corner)=$(BREAKDOWN)/spec/line_breakdown/$(corner)) > build/line/line-breakdown.txt
+	@mv build/line/line-breakdown.txt doc/line-breakdown.txt
+	@echo "wrote doc/line-breakdown.txt"
+
+# Record the CPU time of each sign-off bench
+bench-times: netlist layout
+	bash tools/bench_times.sh > build/bench-times.txt
+	@mv build/bench-times.txt doc/bench-times.txt
+	@echo "wrote doc/bench-times.txt"
 
 clean:
 	rm -rf build

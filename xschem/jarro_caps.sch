@@ -10,14 +10,14 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=RAMP2}
 C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=PH1}
 C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=PH2}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C1 model=cap_mim_m3_1 W=27.03 L=27.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C1 model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=RAMP1}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=VSS}
-T {27.03 x 27.03: 1.47 pF, sized so the ramp with the comparator input, SUM charge and wire gives 1.000 MHz at code 64 at tt. c0 is the capm top plate, c1 the met3 bottom plate on VSS} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2 model=cap_mim_m3_1 W=27.03 L=27.03 MF=1 spiceprefix=X}
+T {27.25 x 27.25: 1.49 pF, sized so the ramp with the comparator input, SUM charge and wire gives 1.000 MHz at code 64 at tt. c0 is the capm top plate, c1 the met3 bottom plate on VSS} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2 model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l3 lab=RAMP2}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l4 lab=VSS}
-T {27.03 x 27.03: 1.47 pF, sized so the ramp with the comparator input, SUM charge and wire gives 1.000 MHz at code 64 at tt. c0 is the capm top plate, c1 the met3 bottom plate on VSS} 640 -360 0 0 0.2 0.2 {}
+T {27.25 x 27.25: 1.49 pF, sized so the ramp with the comparator input, SUM charge and wire gives 1.000 MHz at code 64 at tt. c0 is the capm top plate, c1 the met3 bottom plate on VSS} 640 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MR1
 W=1
 L=0.15

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {tail, 224 x unit width at L=8, about 9.5 uA at tt and 7.4 uA at ss cold} 290 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=MINP
-L=2
+L=1
 W=5
 nf=1
 mult=1
@@ -47,10 +47,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l11 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l12 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l13 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 120 -400 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {input pair, LVT for headroom at 0.44 V and 1.62 V, weak inversion for gm, body at VDD to keep kickback off INN. 10 um2 only, because the gate capacitance loads the ramp and moves with VDD} 190 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=l14 sig_type=std_logic lab=TAIL}
+T {input pair, LVT for headroom at 0.44 V and 1.62 V. Body on TAIL: with the well at VDD the body effect made the ramp's load fall with VDD} 190 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MINN
-L=2
+L=1
 W=5
 nf=1
 mult=1
@@ -66,11 +66,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l15 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l16 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l17 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 T {input pair, matches MINP} 490 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MLOAD1
-L=4
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MLOAD1
+L=1
+W=5.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,17 +79,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l19 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l20 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {mirror load, long for matching, W=2 so D1 stays low enough to keep MINP saturated near VTH at ff hot} 190 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MLOAD2
-L=4
-W=2
+T {mirror load, same type, L and current density as MGAIN, so X trips the second stage at balance and the offset stays off the supply} 190 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MLOAD2
+L=1
+W=5.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l23 sig_type=std_logic lab=X}
@@ -200,3 +200,9 @@ value=2f}
 C {devices/lab_pin.sym} -1400 -2030 0 0 {name=lwire3a lab=Y}
 C {devices/lab_pin.sym} -1400 -1970 0 0 {name=lwire3b lab=VSS}
 T {estimated wire load} -1360 -1960 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1100 -2000 0 0 {name=CWELL
+m=1
+value=5f}
+C {devices/lab_pin.sym} -1100 -2030 0 0 {name=lwell1a lab=TAIL}
+C {devices/lab_pin.sym} -1100 -1970 0 0 {name=lwell1b lab=VSS}
+T {estimated n-well load of the input pair} -1060 -1960 0 0 0.2 0.2 {}

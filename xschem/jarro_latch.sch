@@ -44,3 +44,9 @@ value=3f}
 C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=Q}
 C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
 T {estimated wire load, Q fans out to four cells} -1960 -1960 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1700 -2000 0 0 {name=CWIRE2
+m=1
+value=1f}
+C {devices/lab_pin.sym} -1700 -2030 0 0 {name=lwire2a lab=QN}
+C {devices/lab_pin.sym} -1700 -1970 0 0 {name=lwire2b lab=VSS}
+T {estimated wire load, QN feeds the other NOR only. Keep it: without any linear capacitance on QN, tran 5n runs flipped the latch in one step with S and R both low} -1660 -1960 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {JARRO charging mirror} -400 -1400 0 0 0.6 0.6 {}
-T {Each group of units is one device with mult=N, which simulates several times faster but gives the group one mismatch draw.} -400 -1330 0 0 0.2 0.2 {}
+T {Each group of units is one device with mult=N. The drawn core is extracted with its parallel units merged, so a group keeps one mismatch draw there too.} -400 -1330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -1120 0 0 {name=p3 lab=VBP}
@@ -485,17 +485,3 @@ C {devices/lab_pin.sym} 1980 -700 0 0 {name=l94 lab=PH2}
 C {devices/lab_pin.sym} 2020 -670 0 1 {name=l95 lab=RAMP2}
 C {devices/lab_pin.sym} 2020 -700 0 1 {name=l96 lab=VSS}
 T {LVT 1/0.15: matches MS1} 2060 -660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 -700 0 0 {name=CWS
-m=1
-value=40f
-}
-C {devices/lab_pin.sym} 2600 -730 0 0 {name=l97 lab=SUM}
-C {devices/lab_pin.sym} 2600 -670 0 0 {name=l98 lab=VSS}
-T {estimated wire load, SUM spans the array} 2640 -660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 -700 0 0 {name=CWB[6:0]
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 3000 -730 0 0 {name=l99 lab=BIT[6:0]}
-C {devices/lab_pin.sym} 3000 -670 0 0 {name=l100 lab=VSS}
-T {estimated wire load, bit straps} 3040 -660 0 0 0.2 0.2 {}

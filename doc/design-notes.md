@@ -46,6 +46,24 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 
 **A reference that never starts gave no figure.** The bias measurement stopped with an error when the current never left zero, so the planted start-up fault produced no failing value. The figure is now the record's length after t_ref, which is the least the real start-up time can be and fails the 10 us limit.
 
+## Drawn core
+
+The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 unit columns at a 1.2 um pitch inside a ring of dummy units, 100.6 x 136.0 um in all. Each gate row is one VBP poly sheet, drains are strapped on metal1 to metal2 tracks over the row and then to metal3 buses, and each group's cascodes sit in one strip below the array.
+
+**Tap contacts at strap ends.** The n-tap and p-tap contacts ran to the end of their li strap and broke the li enclosure rule (li.5). They stop 0.1 um short of the end.
+
+**Latch-up spacing.** A 20 um unit strip tapped at one end only is more than 15 um from a tap, which Magic's full rules flag (LU.3). Every drain channel has an n-tap strip.
+
+**Poly contacts beside the dummies.** The dummy units have gates of their own at VDD, so the VBP sheet is contacted through poly tabs in the drain channels. A poly contact must be 0.235 um from p-diffusion, and a 1.0 um column pitch left 0.205 um, so the pitch is 1.2 um.
+
+**Cell named after its path.** Saving the layout with a path made the GDS cell "build/layout/jarro_mirror". The script changes into the build folder before it saves.
+
+**Brackets in port names.** TRIM[6] is command substitution in Tcl, so the port names are quoted in braces.
+
+**Extraction with no subcircuit.** Magic wrote no .subckt line until `ext2spice subcircuit top on`, and `cthresh 0` wrote capacitors of zero value, so the threshold is 0.01 fF. Magic warns once for each of the 160 dummies, whose source and drain are one net, and the order of the capacitors in the netlist changes from run to run while their values do not.
+
+**Mirror row held by undrawn blocks.** The first configuration of the drawn core reused the whole-circuit mirror bench, which needs the bias and the ladder, and signoff fails a row of kind analog whose bench holds a block with no layout. The block bench `benches/mirror_block.sp` feeds the mirror from a bench reference current into the same diode stacks as the bias and loads ITH with a kit resistor of the ladder's size. It sweeps the ramp to 0.65 V, above VTH + 50 mV at every corner.
+
 ## Expected misses
 
 **Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and reads 6.0 to 6.3% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. Closing it needs a threshold or current with the opposite coefficient.
