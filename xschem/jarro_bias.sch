@@ -8,57 +8,58 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=VBP}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VBPC}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA L=20 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA L=20 W=0.42 nf=1 mult=192 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=PA}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {128 units, twice MPB: the extra diode gm sets the start-up time constant on VBP (about 25 pF)} 230 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MPAC L=2 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {192 units: the diode gm against the 25 pF on VBP sets the settling time constant, 1.2 us at tt (1.6 us with the former 128:64 pair)} 230 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MPAC L=2 W=0.42 nf=1 mult=192 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=VBPC}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l7 lab=PA}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
 T {mirror cascode: units here sit at the same VSD as in the array} 490 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB L=20 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB L=20 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l9 lab=PB}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=VBP}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=VDD}
-T {64 units: MPA to MPB is 2:1} 750 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPBC L=2 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 units, MPA to MPB is 12:1: fewer gates on VBP, and MPKG charges VGN at start-up} 750 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPBC L=2 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l13 lab=VGN}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l14 lab=VBPC}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l15 lab=PB}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
 T {as MPAC} 1010 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MN1 L=1 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MN1 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l17 lab=VGN}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=VGN}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l20 lab=VSS}
-T {4 NMOS units: inversion coefficient about 0.1 at 1.15 uA} 1270 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN2 L=1 W=10 nf=2 mult=38 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one NMOS unit at 16 I_u: inversion coefficient about 0.1} 1270 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN2 L=1 W=10 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VGN}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VRB}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {76 fingers of the MN1 unit, K = 76/4 x 64/128 = 9.5. Two fingers share a drain to halve the junction on VBP} 1530 40 0 0 0.15 0.15 {}
+T {114 fingers of the MN1 unit, K = 114 x 16/192 = 9.5. Two fingers share a drain to halve the junction on VBP} 1530 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 0 0 0 {name=RB1 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 -30 0 0 {name=l25 lab=VRB}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l27 lab=VSS}
-T {ladder segment, R_B = 1 || 3 = 0.75 segments for 128 I_u: VTH follows R_L / R_B} 1790 40 0 0 0.15 0.15 {}
+T {ladder segment, R_B = 1 || 1 = 0.5 segment for 192 I_u: VTH follows R_L / R_B} 1790 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=RB2 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l28 lab=VRB}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l29 lab=RB}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l30 lab=VSS}
-T {series string of three, in parallel with RB1} 2050 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB3 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l31 lab=RB}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l32 lab=RC}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l33 lab=VSS}
-T {second of the string} 230 240 0 0 0.15 0.15 {}
+T {in parallel with RB1} 2050 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPKG L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l31 lab=VGN}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l32 lab=SENSE}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l81 lab=VDD}
+T {charges VGN to 0.7 to 0.8 V while SENSE is low, so MN2 and MNC conduct as soon as the kick ends. L=4 left the settling 1.2 us longer at ss_cold} 230 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=MPC L=20 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l34 lab=VBPC}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l35 lab=VBPC}
@@ -94,13 +95,13 @@ C {devices/lab_pin.sym} 1780 170 0 0 {name=l54 lab=START}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l55 lab=VGN}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l57 lab=VSS}
-T {NMOS unit: holds START low once VGN is up} 1790 240 0 0 0.15 0.15 {}
+T {NMOS unit: holds START low once VGN is up. While MPKG charges VGN it pulls START down to about 0.8 V, which softens MNK} 1790 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 170 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 2000 200 0 0 {name=l59 lab=START}
 C {devices/lab_pin.sym} 2040 230 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 2040 200 0 0 {name=l61 lab=VSS}
-T {L=4 slews VBP in about 1 us. L=1 overshoots the current about 2x and L=8 leaves 2 us of dead time} 2050 240 0 0 0.15 0.15 {}
+T {L=4: helps MN2 pull VBP down while START is high. Without it the settling takes up to 0.6 us longer} 2050 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNKC L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l62 lab=VBPC}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l63 lab=START}
@@ -119,22 +120,17 @@ C {devices/lab_pin.sym} 700 400 0 0 {name=l71 lab=VBPC}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l73 lab=VDD}
 T {MOS decoupling of VBPC to VDD, about 1.5 pF} 750 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 980 400 0 0 {name=RB4 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 370 0 0 {name=l74 lab=RC}
-C {devices/lab_pin.sym} 980 430 0 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 960 400 0 0 {name=l76 lab=VSS}
-T {last of the string} 1010 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 0 {name=l77 lab=START}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l78 lab=SENSE}
 C {devices/lab_pin.sym} 1260 430 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l80 lab=VSS}
-T {inverter with MPU: drops START as soon as SENSE rises, before VGN has charged} 1270 440 0 0 0.15 0.15 {}
+T {inverter with MPU: drops START as soon as SENSE rises} 1270 440 0 0 0.15 0.15 {}
 T {Beta-multiplier current reference} -400 -600 0 0 0.25 0.25 {}
 T {Each mirror unit (W=0.42 L=20) under VBP and VBPC carries I_u, about 18 nA at tt.} -400 -570 0 0 0.25 0.25 {}
 C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
 m=1
-value=5f}
+value=7.5f}
 C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=VGN}
 C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
-T {estimated wire load, VGN runs to the 76 fingers of MN2} -1960 -1960 0 0 0.2 0.2 {}
+T {estimated wire load, VGN runs to the 114 fingers of MN2} -1960 -1960 0 0 0.2 0.2 {}
