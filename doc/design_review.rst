@@ -124,3 +124,90 @@ Second review
        cancel input and on range_error, and the datasheet must say that the crystal may
        stop only while busy is low. A cancel at every step of the search is to be tested.
      - Open: the calibration logic is not built yet (signoff/pending).
+
+Third review
+------------
+
+The landed first cut and the plan's third version (calibration sequence, model, layout, CI
+budget, datasheet) were read again by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - T1
+     - SUM is never reset and shares its charge into the fresh ramp at each phase change,
+       so a model that takes C from the ramp's slope alone is long by C_S / C, several
+       percent at code 127.
+     - serious
+     - The model must keep C and C_S apart, take C_S from the starting step, and measure
+       t_d from the crossing to the next phase change.
+     - Open: the model is not built yet (signoff/pending). The line breakdown
+       (doc/line-breakdown.txt) already splits the starting step from the slope term.
+   * - T2
+     - A device-a-unit extraction simulates about 430 devices and would take ripple to
+       about 50 minutes a corner and CI past 120 minutes on two cores. A cascode drawn
+       beside each unit with a middle node of its own neither merges nor matches the
+       schematic.
+     - serious
+     - Each group's cascodes are one strip sharing the group's drain node, as in the
+       schematic. The project's own Magic extraction (layout/extract.tcl) merges parallel
+       units and writes 35 devices where signoff's own writes 606, each merged group with
+       mult = N so that the kit scales its mismatch as for N units.
+     - signoff run signoff/jarro_mirror.toml: lvs (36 devices and 23 ports match), pex
+       (the merged netlist matches the schematic and holds 2418 fF). One osc run at tt
+       took @OSC_EXTRACTED@ s of CPU on the extracted core against @OSC_SCHEMATIC@ s on the
+       schematic. make bench-times (doc/bench-times.txt) records every bench.
+   * - T3
+     - Kind models runs no DRC, LVS or extraction, so a slip in the layout script or in the
+       merged netlist would reach every row unchecked.
+     - serious
+     - signoff/jarro_mirror.toml of kind analog holds the drawn core with its merged
+       netlist as ``extracted`` and one row on the mirror alone (mirror_headroom, from a
+       bench reference, ramp swept to 0.65 V).
+     - CI runs it whole: DRC zero in both decks, LVS match, the row met at every corner.
+       The planted fault bit6_unit_on_bit5 (one unit of bit 6 strapped to bit 5's node) is
+       caught by its LVS.
+   * - T4
+     - A reset while the crystal is stopped set TRIM to mid code until the crystal ran
+       again, 18% slow at ss_cold or 34% fast at ff, -40 C for the whole sleep.
+     - serious
+     - While rst_n is low TRIM must follow trim_in, and the register must take trim_in at
+       release. The datasheet must say that trim_in holds the stored code.
+     - Open: the calibration logic is not built yet (signoff/pending).
+   * - T5
+     - The CI budget left out the planted faults, each of which reruns its row at every
+       corner.
+     - minor
+     - The faults are counted in the budget, and each is aimed at a short check: the
+       start-up fault at the bias bench, the layout fault at LVS.
+     - The clean-clone CI run: @CI_CPU@ CPU-minutes.
+   * - T6
+     - The logic's bench has no corner, so its model has no block simulations to take
+       parameters from.
+     - minor
+     - Parameter sets typed into tests/cases/ that put 1.000 MHz at several codes and out
+       of reach at both ends.
+     - Open: the logic bench is not built yet (signoff/pending).
+   * - T7
+     - Line read 0.48% at tt on the schematic against the plan's 0.3%, and the drawn core
+       adds capacitance at SUM and the ramps.
+     - finding on the budget
+     - The breakdown run found the comparator's input load and trip point moving with the
+       supply. The input pair's body is on its tail and its loads match the second stage,
+       so the trip is within 0.9 mV of VTH.
+     - make line-breakdown (doc/line-breakdown.txt). signoff run: line @LINE_CORNERS@ at
+       tt, ss_cold and ff_hot on the extracted core; make crossings (doc/crossings.txt):
+       @LINE_CROSSINGS@.
+   * - T8
+     - The kit's res_high_po is noiseless, so a .noise run leaves out the ladder's and
+       R_B's thermal noise and a jitter estimate reads low.
+     - finding on the datasheet
+     - 4kTR of each resistor must be added by hand in the jitter estimate, and the
+       datasheet must say so.
+     - Open: the datasheet is not written yet (signoff/pending).

@@ -1,6 +1,6 @@
 # JARRO design notes
 
-Each entry is a failure met while building the first-cut circuit, with its cause and the fix. Figures come from the schematic netlists.
+Each entry is a failure met while building the circuit, with its cause and the fix. Entries up to the drawn core give figures from the schematic netlists. Later entries give figures from the whole circuit with the charging mirror simulated as its drawn and extracted layout and every other block as its schematic, and name their runs.
 
 ## Bias
 
@@ -15,6 +15,10 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 **Slow settling with the real loads.** With the 215-unit array, the ladder and both comparators on VBP, the threshold current overshot up to 3.5 times after the kick and settled with a 2.3 us time constant shared by VBP, VBPC and VGN, so the bias bench read 11.4 us after a 1 us ramp and 12.1 us after release against 10 us. The slow mode is the 25 pF on VBP against the diode's weak-inversion gm. The diode side now has 128 units (MN2 and R_B scaled to keep I_u), an inverter on SENSE ends the kick as soon as the mirror conducts, and the kick transistors are longer (MNK L = 4, MNKC L = 8). The worst figure is now 6.6 us at ss_cold. A stronger VBPC branch and a 96/96 mirror were tried first and did not help.
 
 **Trapezoidal ringing in the ammeter.** With a strong kick the bench's ammeter current alternated by 2 to 4% from step to step for about 20 us while V(ITH) stayed still. It is integration error in a capacitor loop closed through the 1 Ohm supply resistor. The gentler kick keeps it under about 0.8%.
+
+**Slow release at ss 1.62 V, 85 C.** At the crossing ss_hot_low (ss, 1.62 V, 85 C, resistors and capacitors high) the bias bench read 10.58 us after release against 10 us, and 7.8 us at ss_cold, where it read 6.6 us before the drawn core. While the kick pulls VBP down by about 1 V, MN2's gate-drain capacitance drags VGN to -0.08 V, so MN2 and MNC are still off when SENSE ends the kick. VBP drifts back up, VBPC overshoots, and the current restarts from about half its final value with the loop's 1.9 us time constant. A resistor between the core and the VBP port made it worse (14 to 17 us), because the array still sees the core's output resistance. Removing MCP gave 9.8 us and would cost ripple rejection. Changing the VBPC branch did nothing, and resizing the kick (MNK, MPX) only moved the corners between undershoot and overshoot. A larger diode on its own (256:64) cut the time constant to 1.1 us but started more slowly, because VGN had further to recover. MPKG (W = 0.42, L = 1, gate on SENSE) now holds VGN at 0.7 to 0.8 V during the kick, so MN2 and MNC conduct as soon as it ends. With VGN no longer charged through MPB, the pair is 192:16 (MN1 one unit, MN2 114 fingers, R_B half a segment), which keeps I_u and K = 9.5 and brings the time constant to 1.2 us at tt. The bias draws about 4.15 uA instead of 3.86 uA. Without MPKG the 192:16 pair did not start within 40 us at ss_cold. The figures after the fix are in the crossings record and the sign-off run.
+
+**Negative internal nodes during the kick.** When the kick pulls VBP down, the channel charge of the L = 20 units pulls their cascode nodes below ground in simulation: PB reaches -3.4 to -3.9 V and HD in the drawn array about -1.5 V for a few hundred nanoseconds, which puts up to 4.7 V across MPB's gate and drain. The kit's models partition channel charge quasi-statically, which overstates how much of it a floating drain supplies on a long device, so the figure may be an artifact. It has not been examined further and stays open in the pending list.
 
 ## Mirror and caps
 
@@ -34,6 +38,14 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 
 **Ngspice model check outside signoff.** The kit's models stop with "Pclm not positive" at ss unless `set ng_nomodcheck` and `ngbehavior=hsa` are in the start-up file.
 
+**Input load and trip point moved with the supply.** The line breakdown (`make line-breakdown`, doc/line-breakdown.txt) found three causes of the 0.52% that line read at tt once the mirror's estimated wire loads were gone. The input load fell by 5 fF from 1.62 to 1.98 V, because with the pair's well at VDD the body effect set how much of Cgs the tail bootstrapped. The trip point sat 4 to 10 mV before VTH and moved up to 2.4 mV with the supply, because X sat at the load's 0.83 V at balance while MGAIN trips at 0.55 V. The delay fell with the supply. The pair is now W = 5, L = 1 with its body on TAIL, and the loads are LVT devices at MGAIN's length and current density, so the trip is within 0.9 mV of VTH. The body on TAIL brings back some of the kickback on VTH that the body at VDD had cut, and the breakdown counts the kick among the contributors of at most 0.04% each. It was the second attempt on line (the first was the smaller input pair below).
+
+**Body on TAIL needs matched loads.** With the old W = 2, L = 4 loads a pair with its body on TAIL tripped 33 mV early at ff_hot, because the lower tail pushed the first stage's gain down.
+
+**Self-cascoded tail did not help.** It cut the tail current and lengthened the ss_cold delay to 35 to 47 ns. The delay's remaining supply dependence comes from the tail current, and a cascoded tail needs a VBPC port on the comparator.
+
+**Latch flipped in one time step.** After the comparator change, trim at ff_hot 85 C, code 0 mixed periods of 2845.9 and 2820.5 ns and failed its settling check. The latch flipped within a 0.3 ns step that followed a 4.8 ns step, with S and R both under 5 mV, and at a 1 ns step the record was regular. QN carried no linear capacitance. A 1 fF wire estimate on QN removed the flips in every trim, osc and line record.
+
 ## Whole circuit
 
 **First frequency 0.91 MHz at tt.** The ramp carries about 0.2 pF more than the capacitor budget allowed, mostly the comparator's input and the SUM node's charge. The MIM capacitors were resized until code 64 gave 1.000 MHz at tt.
@@ -45,6 +57,8 @@ Each entry is a failure met while building the first-cut circuit, with its cause
 **Frequency moved 2% over the supply.** The line bench read 1.98% at tt against 0.6%. The mirror ratio and VTH / I_C were exact to 1e-6, and the comparator delay moved only 0.7 ns. An AC measurement at the ramp node showed the cause: the comparator's 40 um² input pair loaded each ramp with 128 fF at 1.62 V and 93 fF at 1.98 V. The pair is now 10 um², which leaves a 7 fF change, and the line figure fell to 0.48% at tt, 0.44% at ss_cold and 0.11% at ff_hot, inside the 0.6% limit at the first attempt. The offset sigma grows to about 4 mV, which moves the duty cycle by well under 1% (the 20 mismatch samples read 49.26 to 50.56%). The MIM capacitors were resized again for 1.000 MHz.
 
 **A reference that never starts gave no figure.** The bias measurement stopped with an error when the current never left zero, so the planted start-up fault produced no failing value. The figure is now the record's length after t_ref, which is the least the real start-up time can be and fails the 10 us limit.
+
+**SUM's capacitance drops out of line.** Setting the junction areas of the cascode drains on SUM and the trim nodes to zero moved 0.028% of the line figure from the slope term into the starting step and left line at 0.176% against 0.172%, because SUM passes its charge on to the fresh ramp. The mirror ratio I_C / I_TH moves by at most 0.004% over the supply, so the mirror is not a line contributor worth drawing differently.
 
 ## Drawn core
 
@@ -63,6 +77,14 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 **Extraction with no subcircuit.** Magic wrote no .subckt line until `ext2spice subcircuit top on`, and `cthresh 0` wrote capacitors of zero value, so the threshold is 0.01 fF. Magic warns once for each of the 160 dummies, whose source and drain are one net, and the order of the capacitors in the netlist changes from run to run while their values do not.
 
 **Mirror row held by undrawn blocks.** The first configuration of the drawn core reused the whole-circuit mirror bench, which needs the bias and the ladder, and signoff fails a row of kind analog whose bench holds a block with no layout. The block bench `benches/mirror_block.sp` feeds the mirror from a bench reference current into the same diode stacks as the bias and loads ITH with a kit resistor of the ladder's size. It sweeps the ramp to 0.65 V, above VTH + 50 mV at every corner.
+
+## Crossings and mismatch
+
+**A sweep that straddled a change.** The first crossings sweep ran while the comparator netlist was rebuilt and the mirror's layout key was added, so its last corner ran on another circuit and its header, read at the end, claimed the extracted view for every run. That sweep read line at 0.674% at ff_cold on the older comparator. Each record now notes the circuit's files at the start and at the end and fails if they differ.
+
+**A comparator that trips before the crossing gives no delay.** In the first crossings sweep the ramp at code 0 peaked 0.1 to 0.2 mV below VTH at ff_hot_low, so the comparator fired before any crossing and the comparator bench found none. The stretch row was not measured and the run failed, as a measurement that cannot run must. It does not recur with the present comparator.
+
+**A merged group drew one unit's mismatch.** Magic writes a merged group as one device with M = N. The kit scales its mismatch by 1/sqrt(l w mult), so the first mismatch sweep on the extracted core gave each group the spread of a single unit: the frequency at code 64 spread with a sigma of 2.8% and trim_max fell to 1.233 MHz at ss_cold, 85 C in one sample. The extraction script now writes mult = N beside m = N, as the schematic does.
 
 ## Expected misses
 
