@@ -12,13 +12,13 @@ save v(clk)
 
 * run both ends of the temperature range and the middle
 option temp=-40
-tran 5n 22u
+tran 20n 22u
 wrdata drift_m40.txt v(clk)
 option temp=27
-tran 5n 22u
+tran 20n 22u
 wrdata drift_27.txt v(clk)
 option temp=85
-tran 5n 22u
+tran 20n 22u
 wrdata drift_85.txt v(clk)
 echo "vdd = $&supply" > drift.meta
 .endc

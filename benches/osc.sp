@@ -9,7 +9,7 @@ vsup vsup 0 {vdd}
 
 .control
 save v(clk) i(vsup) v(xdut.vth)
-tran 5n 26u
+tran 20n 26u
 wrdata osc.txt v(clk) i(vsup) v(xdut.vth)
 echo "vdd = $&supply" > osc.meta
 .endc

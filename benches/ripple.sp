@@ -25,7 +25,7 @@ echo "phases = 8" >> ripple.meta
 * size the records from the clean period: 13 periods clean, 41 rippled
 * Keep loop vectors in the const plot, because each tran makes a new current plot.
 let half = supply / 2
-tran 5n 6u
+tran 10n 6u
 meas tran two_periods trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=4
 setplot const
 let period = tran1.two_periods / 2
@@ -37,7 +37,7 @@ while phase_index < 8
   alterparam phase = $&phase_index
   reset
   let stop = start + 41 * period
-  tran 5n $&stop
+  tran 10n $&stop
   wrdata ripple_{$&phase_index}.txt v(clk)
   echo "t_on{$&phase_index} = $&start" >> ripple.meta
   setplot const

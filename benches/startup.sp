@@ -11,7 +11,7 @@ vsup vsup 0 pwl(0 0 {tramp} {vdd})
 .control
 save v(clk)
 let stop = ramp + 36u
-tran 5n $&stop
+tran 20n $&stop
 wrdata startup.txt v(clk)
 echo "vdd = $&supply" > startup.meta
 echo "tramp = $&ramp" >> startup.meta

@@ -13,11 +13,11 @@ save v(clk)
 * run both code ends
 alterparam code=0
 reset
-tran 5n 70u
+tran 20n 70u
 wrdata trim_0.txt v(clk)
 alterparam code=127
 reset
-tran 5n 16u
+tran 20n 16u
 wrdata trim_127.txt v(clk)
 echo "vdd = $&supply" > trim.meta
 .endc

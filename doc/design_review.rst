@@ -5,8 +5,9 @@ The plan was reviewed against the specification before design work started, and 
 second set of cases was found later by reading the plan. Each finding below has the case
 that fails, its severity, the fix or the reason there is none, and the test or run that
 covers it. "signoff run" means ``signoff run signoff/jarro.toml``, which CI runs whole;
-"make review-runs" writes ``doc/review-runs.txt``. Figures quoted here come from the
-schematic netlists.
+"make review-runs" writes ``doc/review-runs.txt``. Figures quoted here come from the whole
+circuit with the charging mirror simulated as its extracted layout and the other blocks as
+their schematic netlists, except where a row names the first cut's schematic.
 
 First review
 ------------
@@ -33,8 +34,8 @@ First review
      - serious
      - Delay budget of 25 ns at ss 1.62 V at both temperatures at the code-127 slope.
      - signoff run: comparator bench (delay at codes 0, 64 and 127 in the running
-       oscillator) at ss_cold, 22.7 ns at code 127; make review-runs: the same at ss
-       1.62 V and 85 C, 16.5 ns at code 127. trim_max reads 1.308 MHz at ss_cold, 85 C.
+       oscillator) at ss_cold, 20.3 ns at code 127; make review-runs: the same at ss
+       1.62 V and 85 C, @R2_HOT@ ns at code 127. trim_max reads 1.307 MHz at ss_cold, 85 C.
    * - R3
      - On a 100 us ramp the oscillator runs before 1.62 V, so "first good period less the
        time of 1.62 V" goes negative; a measure on v(vdd) = 1.62 can miss at ss_cold.
@@ -53,8 +54,10 @@ First review
      - serious
      - NMOS trim and steering switches with the gate at VDD when on.
      - signoff run: row mirror_headroom (mirror bench, code 127, RAMP1 swept from 0 V to
-       VTH + 50 mV at -40 and 85 C, at every corner, ss_cold included); trim and line at
-       ss_cold.
+       VTH + 50 mV at -40 and 85 C, at every corner, ss_cold included), 0.039% at ss_cold
+       on the extracted core; trim and line at ss_cold. signoff run
+       signoff/jarro_mirror.toml: the same sweep to 0.65 V on the drawn core alone, 0.038%
+       at ss_cold.
    * - R5
      - One fixed delay in the model errs by about 1% of the period at the code ends.
      - serious
@@ -72,7 +75,7 @@ First review
        budget gives about 1.8% peak to peak.
      - serious
      - Ripple budget at the lowest VTH.
-     - signoff run: ripple at ss_cold (0.32%); osc prints vth_v at every corner (0.395 V
+     - signoff run: ripple at ss_cold (0.71%); osc prints vth_v at every corner (0.395 V
        at ss_cold, 0.499 V at tt, 0.597 V at ff_hot).
    * - R8
      - A bench that measures a few microseconds after a supply ramp still sees VTH
@@ -81,7 +84,7 @@ First review
      - Periodic benches start at full supply with .ic on the ramps and the latch and
        without uic, and check that the first and last five periods agree within 0.05%.
      - tests/test_measure.py (a drifting record fails); make review-runs: ripple at tt
-       with no ripple reads 0.0054%, under 0.1%.
+       with no ripple reads @R8@%, under 0.1%.
    * - R9
      - With I_u cancelling, the period follows R_L C, and res_high_po moves about 6% from
        -40 to 85 C, four times the drift stretch row.
@@ -114,7 +117,7 @@ Second review
        all eight records together.
      - signoff run: row ripple at every corner; tests/test_measure.py: a record that pulls
        into lock is caught when pooled with one that swings, in either order. At ff_hot
-       the eight records of the first cut read 0.337 to 0.353% each, so this circuit
+       the eight records of the first cut (schematic) read 0.337 to 0.353% each, so that circuit
        showed no lock.
    * - C2
      - A search interrupted by stopping the crystal freezes the logic on a trial code,
@@ -161,7 +164,7 @@ budget, datasheet) were read again by a reviewer who had no part in them.
        mult = N so that the kit scales its mismatch as for N units.
      - signoff run signoff/jarro_mirror.toml: lvs (36 devices and 23 ports match), pex
        (the merged netlist matches the schematic and holds 2418 fF). One osc run at tt
-       took @OSC_EXTRACTED@ s of CPU on the extracted core against @OSC_SCHEMATIC@ s on the
+       took 31.4 s of CPU on the extracted core against 28.3 s on the
        schematic. make bench-times (doc/bench-times.txt) records every bench.
    * - T3
      - Kind models runs no DRC, LVS or extraction, so a slip in the layout script or in the
@@ -201,9 +204,9 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - The breakdown run found the comparator's input load and trip point moving with the
        supply. The input pair's body is on its tail and its loads match the second stage,
        so the trip is within 0.9 mV of VTH.
-     - make line-breakdown (doc/line-breakdown.txt). signoff run: line @LINE_CORNERS@ at
+     - make line-breakdown (doc/line-breakdown.txt). signoff run: line 0.17%, 0.24% and 0.15% at
        tt, ss_cold and ff_hot on the extracted core; make crossings (doc/crossings.txt):
-       @LINE_CROSSINGS@.
+       0.12% to 0.30% at the five crossings.
    * - T8
      - The kit's res_high_po is noiseless, so a .noise run leaves out the ladder's and
        R_B's thermal noise and a jitter estimate reads low.

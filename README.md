@@ -23,46 +23,67 @@ with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle i
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet), in the run `signoff run signoff/jarro.toml` at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). "Worst" is over those corners and, where a row asks, over -40 and 85 C or the two supply ramps.
+The figures below come from the run `signoff run signoff/jarro.toml` on the circuit of commit 8b45050, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps.
 
-| row | limit | tt | worst | where |
-|---|---|---|---|---|
-| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.819 / 1.259 MHz | ss_cold / ff_hot |
-| frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.48% | 0.48% | tt |
-| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.21% | 0.36% | ff_hot |
-| start-up after 1.62 V (startup) | at most 20 us | 6.4 us | 7.0 us | ss_cold, 1 us ramp |
-| bias settling (bias_startup) | at most 10 us | 4.9 us | 6.6 us | ss_cold |
-| duty cycle (duty) | 45 to 55% | 50.00% | 49.98% | ss_cold |
-| duty cycle, 20 mismatch samples (duty_mismatch) | 45 to 55% | 49.26 to 50.56% | 49.26% | sample 13 |
-| supply current (current) | at most 60 uA | 27.4 uA | | tt only |
-| code 0 (trim_min) | at most 0.80 MHz | 0.289 MHz | 0.376 MHz | ff_hot, -40 C |
-| code 127 (trim_max) | at least 1.25 MHz | 1.641 MHz | 1.308 MHz | ss_cold, 85 C |
-| mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold |
-| drift, -40 to 85 C (stretch) | at most 1.5% | 6.19% | 6.26% (missed) | ff_hot |
-| comparator delay (stretch) | at most 5 ns | 16.7 ns | 28.7 ns (missed) | ss_cold, code 0 |
+| row | limit | tt | worst | where | view |
+|---|---|---|---|---|---|
+| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.816 / 1.261 MHz | ss_cold / ff_hot | extracted core |
+| frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.17% | 0.24% | ss_cold | extracted core |
+| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.15% | 0.71% | ss_cold | extracted core |
+| start-up after 1.62 V (startup) | at most 20 us | 5.5 us | 6.7 us | ss_cold, 1 us ramp | extracted core |
+| bias settling (bias_startup) | at most 10 us | 4.1 us | 4.9 us | ss_cold | extracted core |
+| duty cycle (duty) | 45 to 55% | 50.01% | 50.03% | ff_hot | extracted core |
+| duty cycle, 20 mismatch samples (duty_mismatch) | 45 to 55% | 49.12 to 51.44% | 51.44% | sample 18 | extracted core |
+| supply current (current) | at most 60 uA | 27.8 uA | | tt only | extracted core |
+| code 0 (trim_min) | at most 0.80 MHz | 0.287 MHz | 0.375 MHz | ff_hot, -40 C | extracted core |
+| code 127 (trim_max) | at least 1.25 MHz | 1.640 MHz | 1.307 MHz | ss_cold, 85 C | extracted core |
+| mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold | extracted core |
+| drift, -40 to 85 C (stretch) | at most 1.5% | 5.92% | 6.14% (missed) | ff_hot | extracted core |
+| comparator delay (stretch) | at most 5 ns | 28.3 ns | 39.2 ns (missed) | ss_cold, code 0 | extracted core |
 
-The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the drawn core and the datasheet.
+The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as does the datasheet.
+
+The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%.
+
+Beyond sign-off, `make crossings` runs each block's shortest bench at five crossings of the ranges (`doc/crossings.txt`), where every binding row is met and line reads at most 0.30% (ss 1.62 V, -40 C, resistors and capacitors low). `make mismatch` runs 20 fixed-seed mismatch samples (`doc/mismatch.txt`): the frequency at code 64 spreads from 0.985 to 1.023 MHz at tt (sigma 1.3%), code 127 reads at least 1.290 MHz at ss_cold, 85 C and code 0 at most 0.385 MHz at ff_hot, -40 C, so the trim range covers mismatch. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
+
+## Drawn core
+
+![drawn core](doc/jarro_mirror_layout.png)
+
+`layout/jarro_mirror.tcl` draws the charging mirror in Magic, 100.6 x 136.0 um (13,682 um2). The 215 units (0.42/20 PMOS) sit in three rows of 73 columns inside a ring of 160 dummy units. Every group is placed symmetrically about the centre in both directions, with bit 0 at the centre and the threshold units interleaved with the fixed units. Each group's cascodes form one strip below the array, and the trim, dump and steering switches are placed along the bottom edge, nearest the capacitors. `layout/extract.tcl` writes the merged netlist that every whole-circuit bench simulates. It has 35 devices where a device-a-unit extraction has 606, and an oscillator run at tt took 31 s of CPU on it against 28 s on the schematic.
 
 ## Running it
 
-You need the tools of this machine: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff` judges every row against the specification's locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`) for the layout picture, and `signoff`, the project's sign-off command. `signoff` judges every row against the specification's locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make          # netlist the leaf cells and run the oscillator at mid code at tt
-    make test     # netlists, the measurement tests, and signoff run on every configuration in signoff/
+    make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
+    make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`make review-runs` adds the runs that the design review asks for beyond sign-off and writes them to `doc/review-runs.txt`.
+These targets run outside CI and record their results, failures too:
+
+| target | record |
+|---|---|
+| `make crossings` | `doc/crossings.txt` |
+| `make mismatch` | `doc/mismatch.txt` |
+| `make line-breakdown` | `doc/line-breakdown.txt` |
+| `make bench-times` | `doc/bench-times.txt`, the CPU time of each sign-off bench |
+| `make review-runs` | `doc/review-runs.txt`, the runs that the design review asks for beyond sign-off |
+| `make layout-png` | `doc/jarro_mirror_layout.png` |
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `xschem/` | the six leaf cells |
+| `layout/` | the Magic scripts that draw and extract the charging mirror |
 | `spice/jarro.spice` | the top level, with the TRIMB inverters and estimated wire loads between blocks |
 | `benches/` | the sign-off decks, and `benches/blocks/` the block testbenches |
-| `tools/jarro_measure.py` | the measurements that turn each bench's waveforms into figures |
+| `tools/` | the measurements that turn each bench's waveforms into figures, and the scripts of the sweeps |
 | `tests/` | tests of the measurements on synthetic waveforms in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the configurations of the crossings and mismatch sweeps, outside sign-off |
+| `doc/` | design notes, the design review table and the records of the sweeps |
 
 ## Ports
 

@@ -88,10 +88,14 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 ## Expected misses
 
-**Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and reads 6.0 to 6.3% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. Closing it needs a threshold or current with the opposite coefficient.
+**Drift.** The drift stretch row read 10.8 to 12.5% with the 40 um² input pair, whose capacitance also moves with temperature, and 6.0 to 6.3% with the 10 um² pair, close to the 6% that the resistor's coefficient alone gives. On the extracted core with the present comparator it reads 5.65 to 6.14%. Closing it needs a threshold or current with the opposite coefficient.
 
-**Comparator delay.** The stretch row asks for 5 ns and the first cut takes 16.7 ns at tt and 28.7 ns at ss_cold (code 0), as the design review expected at this current. At the code-127 slope it takes 22.7 ns at ss_cold and 16.5 ns at ss 1.62 V, 85 C, inside the 25 ns budget. The 10 ns budget at tt is missed because X charges about 25 fF up to the second stage's trip point with the pair's small-signal current.
+**Comparator delay.** The stretch row asks for 5 ns. The first cut took 16.7 ns at tt and 28.7 ns at ss_cold (code 0), as the design review expected at this current. The present comparator, whose trip no longer comes early, takes 28.3 ns at tt and 39.2 ns at ss_cold at code 0, the old early trip having hidden part of the delay. At the code-127 slope it takes 20.3 ns at ss_cold and 17.3 ns at ss 1.62 V, 85 C, inside the 25 ns budget that trim_max needs, and trim_max reads 1.307 MHz at ss_cold, 85 C.
+
+## Simulation time
+
+One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the mirror's schematic, before the benches moved to the extracted core (`signoff sim` on one core, `--samples 0`). The extracted core has 35 devices where a device-a-unit extraction has 606. `make bench-times` (`doc/bench-times.txt`, run on the circuit before the last bias change, nine benches at once on eight cores) gives the CPU time of each sign-off bench over its corners and samples: osc 13.0 minutes (23 runs, 20 of them mismatch samples), ripple 39.4, startup 8.2, trim 6.3, drift 4.7, comparator 4.6, line 4.3, bias 0.9 and mirror 0.5. The ripple bench took 8.5 minutes a corner on the first cut and about 14 now. A run at tt took 14.3 minutes with the extracted core and 13.7 with the mirror's schematic, so the drawn core is not the cause, and the osc runs did not slow down. The extra time came with the changes to the comparator, the latch and the capacitors made for line. Which of them costs it was not examined. @CI_TIME@
 
 ## Figures
 
-The figures above come from the last `signoff run signoff/jarro.toml` on the schematic netlists and from `make review-runs` (`doc/review-runs.txt`), except where an entry gives a figure met before its fix.
+The figures in the entries above the drawn core come from the schematic netlists, the later ones from the whole circuit with the extracted core, in the run `signoff run signoff/jarro.toml` on the circuit of commit 8b45050 unless an entry names another run, and from `make review-runs` (`doc/review-runs.txt`), except where an entry gives a figure met before its fix.
