@@ -6,6 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := jarro_bias jarro_mirror jarro_ladder jarro_caps jarro_comparator jarro_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+# Run at most four simulations at once. With every core busy each ngspice run took about
+# a third more CPU time, which the CI budget counts.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout layout-png osc blocks test measure-test signoff review-runs \
@@ -65,7 +68,7 @@ measure-test:
 signoff: netlist layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 test: netlist layout measure-test signoff
