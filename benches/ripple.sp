@@ -2,10 +2,11 @@ JARRO ripple bench
 .include spice/jarro.spice
 .include benches/harness.spi
 
-* The oscillator settles on a clean supply, then a 13 MHz square wave of
-* ripple_vpp starts at one of eight phases of its own cycle. Starting at
-* several phases keeps a run that pulls into lock with the ripple from
-* reading a falsely small deviation.
+* A clean run of 14 periods shows that the oscillator has settled from its
+* third rising edge on. Each phase repeats that start on a clean supply, then
+* a 13 MHz square wave of ripple_vpp starts four periods in, at one of eight
+* phases of its own cycle. Starting at several phases keeps a run that pulls into
+* lock with the ripple from reading a falsely small deviation.
 .param code=64 ripple_vpp=50m ripple_period={1/13e6} t_clean=1 phase=0
 .param t_on={t_clean + phase*ripple_period/8}
 .csparam supply = {vdd}
@@ -22,15 +23,21 @@ save v(clk)
 echo "vdd = $&supply" > ripple.meta
 echo "phases = 8" >> ripple.meta
 
-* size the records from the clean period: 13 periods clean, 41 rippled
+* size the records from the clean period: 14 periods clean, then for each
+* phase 4 periods clean and 41 rippled.
 * Keep loop vectors in the const plot, because each tran makes a new current plot.
 let half = supply / 2
 tran 10n 6u
 meas tran two_periods trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=4
 setplot const
 let period = tran1.two_periods / 2
-let clean = 13 * period
-alterparam t_clean = $&clean
+let settle = 14 * period
+reset
+tran 10n $&settle
+wrdata ripple_clean.txt v(clk)
+setplot const
+let head = 4 * period
+alterparam t_clean = $&head
 
 let phase_index = 0
 while phase_index < 8

@@ -35,7 +35,7 @@ First review
      - Delay budget of 25 ns at ss 1.62 V at both temperatures at the code-127 slope.
      - signoff run: comparator bench (delay at codes 0, 64 and 127 in the running
        oscillator) at ss_cold, 20.3 ns at code 127; make review-runs: the same at ss
-       1.62 V and 85 C, @R2_HOT@ ns at code 127. trim_max reads 1.307 MHz at ss_cold, 85 C.
+       1.62 V and 85 C, 17.3 ns at code 127. trim_max reads 1.307 MHz at ss_cold, 85 C.
    * - R3
      - On a 100 us ramp the oscillator runs before 1.62 V, so "first good period less the
        time of 1.62 V" goes negative; a measure on v(vdd) = 1.62 can miss at ss_cold.
@@ -83,8 +83,10 @@ First review
      - serious
      - Periodic benches start at full supply with .ic on the ramps and the latch and
        without uic, and check that the first and last five periods agree within 0.05%.
-     - tests/test_measure.py (a drifting record fails); make review-runs: ripple at tt
-       with no ripple reads @R8@%, under 0.1%.
+     - tests/test_measure.py (a drifting record fails; for the ripple bench, which checks
+       once on a clean run that each phase repeats up to its ripple, an unsettled clean run
+       fails and so does a ripple that starts before the settled edges); make review-runs:
+       ripple at tt with no ripple reads 0.012%, under 0.1%.
    * - R9
      - With I_u cancelling, the period follows R_L C, and res_high_po moves about 6% from
        -40 to 85 C, four times the drift stretch row.
@@ -189,7 +191,7 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - minor
      - The faults are counted in the budget, and each is aimed at a short check: the
        start-up fault at the bias bench, the layout fault at LVS.
-     - The clean-clone CI run: @CI_CPU@ CPU-minutes.
+     - The clean-clone CI run of commit 6da381a, with both faults: 84.4 CPU-minutes and 21.5 minutes on eight cores.
    * - T6
      - The logic's bench has no corner, so its model has no block simulations to take
        parameters from.

@@ -90,10 +90,34 @@ def test_ripple_clean_supply_reads_zero():
 
 
 def test_ripple_needs_forty_periods(tmp_path):
-    shutil.copy(os.path.join(CASES, "ripple_none", "ripple_0.txt"), tmp_path)
+    for name in ("ripple_0.txt", "ripple_clean.txt"):
+        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
     with open(tmp_path / "ripple.meta", "w") as handle:
         handle.write("vdd = 1.8\nt_on0 = 30.25e-6\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="need 40"):
+        measure.bench_ripple(str(tmp_path))
+
+
+def test_ripple_unsettled_clean_run_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        run("ripple", "ripple_unsettled")
+
+
+def test_ripple_without_clean_run_fails(tmp_path):
+    for name in ("ripple_0.txt", "ripple.meta"):
+        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
+    with pytest.raises(measure.MeasureError, match="ripple_clean.txt: no such"):
+        measure.bench_ripple(str(tmp_path))
+
+
+def test_ripple_starting_before_the_settled_edges_fails(tmp_path):
+    # Rising edges at 0.5, 1.5 and 2.5 us: a ripple from 2.4 us comes before the third, the
+    # first of the settled periods
+    for name in ("ripple_0.txt", "ripple_clean.txt"):
+        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
+    with open(tmp_path / "ripple.meta", "w") as handle:
+        handle.write("vdd = 1.8\nt_on0 = 2.4e-6\nphases = 1\n")
+    with pytest.raises(measure.MeasureError, match="before the clean run has settled"):
         measure.bench_ripple(str(tmp_path))
 
 
@@ -147,7 +171,8 @@ def test_bias_reference_time_past_record_fails(tmp_path):
 
 
 def test_ripple_phase_without_start_time_fails(tmp_path):
-    shutil.copy(os.path.join(CASES, "ripple_none", "ripple_0.txt"), tmp_path)
+    for name in ("ripple_0.txt", "ripple_clean.txt"):
+        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
     with open(tmp_path / "ripple.meta", "w") as handle:
         handle.write("vdd = 1.8\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="no start time"):

@@ -272,14 +272,23 @@ def bench_drift(folder):
     return result
 
 
-def ripple_record(path, vdd, t_on, count=40, skip=2):
-    """Periods of one ripple run: check settling before t_on, then `count` periods
-    from the one in progress when the ripple starts."""
+def ripple_clean(path, vdd, skip=2):
+    """The clean run that every phase repeats up to its ripple: check that it has settled
+    after `skip` periods, and return that number of rising edges."""
     _, _, rises, _ = clock_edges(path, vdd)
-    clean = periods([edge for edge in rises if edge <= t_on])[skip:]
-    check_settled(clean)
-    begin = max(index for index, edge in enumerate(rises) if edge <= t_on)
-    record = periods(rises[begin:])[:count]
+    check_settled(periods(rises)[skip:])
+    return skip
+
+
+def ripple_record(path, vdd, t_on, settled_edges, count=40):
+    """Periods of one ripple run: `count` periods from the one in progress when the
+    ripple starts, which must come after the clean run's settled edges."""
+    _, _, rises, _ = clock_edges(path, vdd)
+    before = [index for index, edge in enumerate(rises) if edge <= t_on]
+    if len(before) <= settled_edges:
+        raise MeasureError(f"{path}: the ripple starts after {len(before)} rising edges, "
+                           f"before the clean run has settled ({settled_edges + 1} needed)")
+    record = periods(rises[before[-1]:])[:count]
     if len(record) < count:
         raise MeasureError(f"{path}: {len(record)} periods after the ripple starts, need {count}")
     return record
@@ -290,11 +299,13 @@ def bench_ripple(folder):
     phases = int(meta["phases"])
     if phases < 1:
         raise MeasureError("ripple.meta: no phases")
+    settled_edges = ripple_clean(os.path.join(folder, "ripple_clean.txt"), meta["vdd"])
     pooled, result = [], {}
     for phase in range(phases):
         if f"t_on{phase}" not in meta:
             raise MeasureError(f"ripple.meta: no start time for phase {phase}")
-        record = ripple_record(os.path.join(folder, f"ripple_{phase}.txt"), meta["vdd"], meta[f"t_on{phase}"])
+        record = ripple_record(os.path.join(folder, f"ripple_{phase}.txt"), meta["vdd"],
+                               meta[f"t_on{phase}"], settled_edges)
         result[f"phase{phase}_pp_pct"] = spread_pct(record)
         pooled += record
     result["period_pp_pct"] = spread_pct(pooled)

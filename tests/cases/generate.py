@@ -116,6 +116,7 @@ def make_ripple():
     for phase, period_list in enumerate((swinging, locking)):
         edges = edges_from_periods(0.5e-6, period_list)
         write_traces(folder, f"ripple_{phase}.txt", [clock(edges, 0.5, 1.8, edges[-1] + 0.2e-6)])
+    write_ripple_clean(folder, [period] * 14)
     write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "t_on1": t_on, "phases": 2})
 
     # Make the same two phases in the other order
@@ -123,13 +124,26 @@ def make_ripple():
     for phase in (0, 1):
         shutil.copy(os.path.join(HERE, "ripple_lock", f"ripple_{phase}.txt"),
                     os.path.join(folder, f"ripple_{1 - phase}.txt"))
+    shutil.copy(os.path.join(HERE, "ripple_lock", "ripple_clean.txt"), folder)
     write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "t_on1": t_on, "phases": 2})
 
     # Make a clean supply: every period equal
     folder = case("ripple_none")
     edges = steady(period, 60)
     write_traces(folder, "ripple_0.txt", [clock(edges, 0.5, 1.8, edges[-1] + 0.2e-6)])
+    write_ripple_clean(folder, [period] * 14)
     write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "phases": 1})
+
+    # Make a clean run whose period still drifts by 0.02% a cycle, with good phases
+    folder = case("ripple_unsettled")
+    shutil.copy(os.path.join(HERE, "ripple_none", "ripple_0.txt"), folder)
+    write_ripple_clean(folder, [period * (1 + 2e-4 * n) for n in range(14)])
+    write_meta(folder, "ripple.meta", {"vdd": 1.8, "t_on0": t_on, "phases": 1})
+
+
+def write_ripple_clean(folder, period_list):
+    edges = edges_from_periods(0.5e-6, period_list)
+    write_traces(folder, "ripple_clean.txt", [clock(edges, 0.5, 1.8, edges[-1] + 0.2e-6)])
 
 
 def make_startup():

@@ -94,7 +94,17 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 ## Simulation time
 
-One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the mirror's schematic, before the benches moved to the extracted core (`signoff sim` on one core, `--samples 0`). The extracted core has 35 devices where a device-a-unit extraction has 606. `make bench-times` (`doc/bench-times.txt`, run on the circuit before the last bias change, nine benches at once on eight cores) gives the CPU time of each sign-off bench over its corners and samples: osc 13.0 minutes (23 runs, 20 of them mismatch samples), ripple 39.4, startup 8.2, trim 6.3, drift 4.7, comparator 4.6, line 4.3, bias 0.9 and mirror 0.5. The ripple bench took 8.5 minutes a corner on the first cut and about 14 now. A run at tt took 14.3 minutes with the extracted core and 13.7 with the mirror's schematic, so the drawn core is not the cause, and the osc runs did not slow down. The extra time came with the changes to the comparator, the latch and the capacitors made for line. Which of them costs it was not examined. @CI_TIME@
+One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the mirror's schematic, before the benches moved to the extracted core (`signoff sim` on one core, `--samples 0`). The extracted core has 35 devices where a device-a-unit extraction has 606.
+
+**CI over its CPU budget.** The first clean-clone CI run with the drawn core took 118 CPU-minutes (19 minutes on eight cores), against 90. `make bench-times` had given 81.8 CPU-minutes for the benches, run nine at once with one core each: osc 13.0 (23 runs, 20 of them mismatch samples), ripple 39.4, startup 8.2, trim 6.3, drift 4.7, comparator 4.6, line 4.3, bias 0.9 and mirror 0.5. The ripple bench took 8.5 minutes a corner on the first cut and about 14 now. At tt it took 14.3 minutes with the extracted core and 13.7 with the mirror's schematic, so the drawn core is not the cause, and the osc runs did not slow down. The extra time came with the changes to the comparator, the latch and the capacitors made for line, and which of them costs it was not examined. Copies of the sign-off decks run in ngspice showed three causes and their fixes:
+
+- The 5 ns maximum step cost time that the figures do not need. At tt an osc run gave 1.00018 MHz with a period spread of 0.017% at 5, 10 and 20 ns, and one ripple phase gave 0.112, 0.110 and 0.107% peak to peak. Every bench that prints a period now steps at 20 ns at most, the ripple bench at 10 ns, and the comparator and bias benches keep their own steps. A looser reltol is no way out, because reltol = 3e-5 at 5 ns gave a 0.31% period spread.
+- The KLU solver gave the same figures about 5 to 10% faster, so `[spice]` options select it. Note that KLU breaks `.noise`.
+- With every core busy, each run took about a third more CPU time than alone (an osc run at tt took 31 s alone and 43 s beside five others). Sign-off now runs at most four simulations at once.
+
+With the first two fixes the CI run took 85.6 CPU-minutes (16 minutes on eight cores). With all three, a clean-clone CI run of commit 6da381a took 84.4 CPU-minutes of user and system time and 21.5 minutes on eight cores. That is within the 90 CPU-minutes of the budget, but it leaves little for the model, the calibration logic and the flow, whose benches are not built yet.
+
+**Where the time went, and the ripple bench's settling.** The file times of that CI run give each ngspice run's length, with four at once on eight cores: the ripple bench took 43 of the 84 CPU-minutes (14.7, 15.9 and 12.5 minutes at tt, ss_cold and ff_hot), the 23 osc runs 10.8, start-up 8.2, trim 6.2, line 5.0, comparator 4.2, drift 3.9, bias 0.9 and mirror 0.3. One period of the oscillator costs about 450 time points at tt, about 100 of them steps under 0.1 ns in the 13 ns around each clock edge, where the latch, the clock buffer and the flip-flop load switch. On a copy of the ripple deck's clean part at tt (20 us), Gear integration took 27% more CPU time and trtol = 20 spread the periods by 0.83%, so neither is used. The ripple bench, though, settled each of its eight phases for 13 clean periods, so that each phase showed its own settling, and those starts are identical up to the ripple. One clean run of 14 periods now shows the settling, and each phase starts its ripple four periods in, after the third rising edge, from which the clean run is settled. The measurement fails if a phase's ripple starts before that edge. With the change the ripple row reads 0.139%, 0.709% and 0.188% at tt, ss_cold and ff_hot against 0.150%, 0.713% and 0.196% before, because each phase meets the ripple at a slightly different point of its period, and the review run with no ripple reads 0.012% against 0.005%, the settling that is left four periods in. `make bench-times` (`doc/bench-times.txt`, at most four benches at once on eight cores, with one review run beside them) then gave 68.2 CPU-minutes for the benches: ripple 31.3, osc 11.6 (23 runs), start-up 7.3, trim 5.1, line 4.0, comparator 4.0, drift 3.5, bias 0.9 and mirror 0.4. Its longest single run is the ripple bench at ss_cold, 13.5 minutes.
 
 ## Figures
 
