@@ -75,7 +75,7 @@ First review
        budget gives about 1.8% peak to peak.
      - serious
      - Ripple budget at the lowest VTH.
-     - signoff run: ripple at ss_cold (0.71%); osc prints vth_v at every corner (0.395 V
+     - signoff run: ripple at ss_cold (0.70%); osc prints vth_v at every corner (0.395 V
        at ss_cold, 0.499 V at tt, 0.597 V at ff_hot).
    * - R8
      - A bench that measures a few microseconds after a supply ramp still sees VTH
@@ -191,7 +191,9 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - minor
      - The faults are counted in the budget, and each is aimed at a short check: the
        start-up fault at the bias bench, the layout fault at LVS.
-     - The clean-clone CI run of commit 6da381a, with both faults: 84.4 CPU-minutes and 21.5 minutes on eight cores.
+     - The clean-clone CI run of commit 0e30a56, with both faults: 74.6 CPU-minutes and 19.0
+       minutes on eight cores (84.4 and 21.5 for commit 6da381a, before the ripple bench's
+       clean run was shared by its phases).
    * - T6
      - The logic's bench has no corner, so its model has no block simulations to take
        parameters from.

@@ -89,13 +89,19 @@ def test_ripple_clean_supply_reads_zero():
     assert run("ripple", "ripple_none")["period_pp_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_ripple_needs_forty_periods(tmp_path):
+def ripple_folder(folder, meta):
+    """The clean supply case's phase and clean run, with a ripple.meta of our own."""
     for name in ("ripple_0.txt", "ripple_clean.txt"):
-        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
-    with open(tmp_path / "ripple.meta", "w") as handle:
-        handle.write("vdd = 1.8\nt_on0 = 30.25e-6\nphases = 1\n")
+        shutil.copy(os.path.join(CASES, "ripple_none", name), folder)
+    with open(folder / "ripple.meta", "w") as handle:
+        handle.write(meta)
+    return str(folder)
+
+
+def test_ripple_needs_forty_periods(tmp_path):
+    folder = ripple_folder(tmp_path, "vdd = 1.8\nt_on0 = 30.25e-6\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="need 40"):
-        measure.bench_ripple(str(tmp_path))
+        measure.bench_ripple(folder)
 
 
 def test_ripple_unsettled_clean_run_fails():
@@ -113,12 +119,9 @@ def test_ripple_without_clean_run_fails(tmp_path):
 def test_ripple_starting_before_the_settled_edges_fails(tmp_path):
     # Rising edges at 0.5, 1.5 and 2.5 us: a ripple from 2.4 us comes before the third, the
     # first of the settled periods
-    for name in ("ripple_0.txt", "ripple_clean.txt"):
-        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
-    with open(tmp_path / "ripple.meta", "w") as handle:
-        handle.write("vdd = 1.8\nt_on0 = 2.4e-6\nphases = 1\n")
+    folder = ripple_folder(tmp_path, "vdd = 1.8\nt_on0 = 2.4e-6\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="before the clean run has settled"):
-        measure.bench_ripple(str(tmp_path))
+        measure.bench_ripple(folder)
 
 
 # Start-up
@@ -171,12 +174,9 @@ def test_bias_reference_time_past_record_fails(tmp_path):
 
 
 def test_ripple_phase_without_start_time_fails(tmp_path):
-    for name in ("ripple_0.txt", "ripple_clean.txt"):
-        shutil.copy(os.path.join(CASES, "ripple_none", name), tmp_path)
-    with open(tmp_path / "ripple.meta", "w") as handle:
-        handle.write("vdd = 1.8\nphases = 1\n")
+    folder = ripple_folder(tmp_path, "vdd = 1.8\nphases = 1\n")
     with pytest.raises(measure.MeasureError, match="no start time"):
-        measure.bench_ripple(str(tmp_path))
+        measure.bench_ripple(folder)
 
 
 # Mirror and comparator

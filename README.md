@@ -23,13 +23,13 @@ with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle i
 
 ## Results
 
-The figures below come from the run `signoff run signoff/jarro.toml` on the circuit of commit 8b45050, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps.
+The figures below come from the run `signoff run signoff/jarro.toml` in the clean-clone CI run of commit 0e30a56 (the circuit of commit 8b45050), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps.
 
 | row | limit | tt | worst | where | view |
 |---|---|---|---|---|---|
 | frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.816 / 1.261 MHz | ss_cold / ff_hot | extracted core |
 | frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.17% | 0.24% | ss_cold | extracted core |
-| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.15% | 0.71% | ss_cold | extracted core |
+| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.14% | 0.70% | ss_cold | extracted core |
 | start-up after 1.62 V (startup) | at most 20 us | 5.5 us | 6.7 us | ss_cold, 1 us ramp | extracted core |
 | bias settling (bias_startup) | at most 10 us | 4.1 us | 4.9 us | ss_cold | extracted core |
 | duty cycle (duty) | 45 to 55% | 50.01% | 50.03% | ff_hot | extracted core |
@@ -38,7 +38,7 @@ The figures below come from the run `signoff run signoff/jarro.toml` on the circ
 | code 0 (trim_min) | at most 0.80 MHz | 0.287 MHz | 0.375 MHz | ff_hot, -40 C | extracted core |
 | code 127 (trim_max) | at least 1.25 MHz | 1.640 MHz | 1.307 MHz | ss_cold, 85 C | extracted core |
 | mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold | extracted core |
-| drift, -40 to 85 C (stretch) | at most 1.5% | 5.92% | 6.14% (missed) | ff_hot | extracted core |
+| drift, -40 to 85 C (stretch) | at most 1.5% | 5.92% | 6.15% (missed) | ff_hot | extracted core |
 | comparator delay (stretch) | at most 5 ns | 28.3 ns | 39.2 ns (missed) | ss_cold, code 0 | extracted core |
 
 The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as does the datasheet.
@@ -59,6 +59,8 @@ You need the tools of this machine: ngspice, xschem, Magic, the SKY130 PDK under
 
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
+
+`.ci/run` installs what it needs and calls `make test`. On a clean clone of commit 0e30a56 it took 19 minutes and 74.6 CPU-minutes on eight cores, against a budget of 90 CPU-minutes; `doc/bench-times.txt` gives the CPU time of each bench.
 
 These targets run outside CI and record their results, failures too:
 

@@ -104,8 +104,8 @@ One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the
 
 With the first two fixes the CI run took 85.6 CPU-minutes (16 minutes on eight cores). With all three, a clean-clone CI run of commit 6da381a took 84.4 CPU-minutes of user and system time and 21.5 minutes on eight cores. That is within the 90 CPU-minutes of the budget, but it leaves little for the model, the calibration logic and the flow, whose benches are not built yet.
 
-**Where the time went, and the ripple bench's settling.** The file times of that CI run give each ngspice run's length, with four at once on eight cores: the ripple bench took 43 of the 84 CPU-minutes (14.7, 15.9 and 12.5 minutes at tt, ss_cold and ff_hot), the 23 osc runs 10.8, start-up 8.2, trim 6.2, line 5.0, comparator 4.2, drift 3.9, bias 0.9 and mirror 0.3. One period of the oscillator costs about 450 time points at tt, about 100 of them steps under 0.1 ns in the 13 ns around each clock edge, where the latch, the clock buffer and the flip-flop load switch. On a copy of the ripple deck's clean part at tt (20 us), Gear integration took 27% more CPU time and trtol = 20 spread the periods by 0.83%, so neither is used. The ripple bench, though, settled each of its eight phases for 13 clean periods, so that each phase showed its own settling, and those starts are identical up to the ripple. One clean run of 14 periods now shows the settling, and each phase starts its ripple four periods in, after the third rising edge, from which the clean run is settled. The measurement fails if a phase's ripple starts before that edge. With the change the ripple row reads 0.139%, 0.709% and 0.188% at tt, ss_cold and ff_hot against 0.150%, 0.713% and 0.196% before, because each phase meets the ripple at a slightly different point of its period, and the review run with no ripple reads 0.012% against 0.005%, the settling that is left four periods in. `make bench-times` (`doc/bench-times.txt`, at most four benches at once on eight cores, with one review run beside them) then gave 68.2 CPU-minutes for the benches: ripple 31.3, osc 11.6 (23 runs), start-up 7.3, trim 5.1, line 4.0, comparator 4.0, drift 3.5, bias 0.9 and mirror 0.4. Its longest single run is the ripple bench at ss_cold, 13.5 minutes.
+**Where the time went, and the ripple bench's settling.** The file times of that CI run give each ngspice run's length, with four at once on eight cores: the ripple bench took 43 of the 84 CPU-minutes (14.7, 15.9 and 12.5 minutes at tt, ss_cold and ff_hot), the 23 osc runs 10.8, start-up 8.2, trim 6.2, line 5.0, comparator 4.2, drift 3.9, bias 0.9 and mirror 0.3. One period of the oscillator costs about 450 time points at tt, about 100 of them steps under 0.1 ns in the 13 ns around each clock edge, where the latch, the clock buffer and the flip-flop load switch. On a copy of the ripple deck's clean part at tt (20 us), Gear integration took 27% more CPU time and trtol = 20 spread the periods by 0.83%, so neither is used. The ripple bench, though, settled each of its eight phases for 13 clean periods, so that each phase showed its own settling, and those starts are identical up to the ripple. One clean run of 14 periods now shows the settling, and each phase starts its ripple four periods in, after the third rising edge, from which the clean run is settled. The measurement fails if a phase's ripple starts before that edge. With the change the ripple row reads 0.139%, 0.709% and 0.188% at tt, ss_cold and ff_hot against 0.150%, 0.713% and 0.196% before, because each phase meets the ripple at a slightly different point of its period, and the review run with no ripple reads 0.012% against 0.005%, the settling that is left four periods in. `make bench-times` (`doc/bench-times.txt`, at most four benches at once on eight cores, with one review run beside them) then gave 68.2 CPU-minutes for the benches: ripple 31.3, osc 11.6 (23 runs), start-up 7.3, trim 5.1, line 4.0, comparator 4.0, drift 3.5, bias 0.9 and mirror 0.4. Its longest single run is the ripple bench at ss_cold, 13.5 minutes. The clean-clone CI run of commit 0e30a56 took 74.6 CPU-minutes and 19.0 minutes on eight cores, and there the ripple row read 0.141%, 0.703% and 0.188%. That differs from the bench-times run by up to 0.006% on the same deck. The extraction writes its capacitors in another order from run to run, which may account for it, but this was not examined.
 
 ## Figures
 
-The figures in the entries above the drawn core come from the schematic netlists, the later ones from the whole circuit with the extracted core, in the run `signoff run signoff/jarro.toml` on the circuit of commit 8b45050 unless an entry names another run, and from `make review-runs` (`doc/review-runs.txt`), except where an entry gives a figure met before its fix.
+The figures in the entries above the drawn core come from the schematic netlists, the later ones from the whole circuit with the extracted core, in the run `signoff run signoff/jarro.toml` of the clean-clone CI run of commit 6da381a (the circuit of commit 8b45050) unless an entry names another run, and from `make review-runs` (`doc/review-runs.txt`), except where an entry gives a figure met before its fix.
