@@ -11,8 +11,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-png osc blocks test measure-test signoff review-runs \
-	crossings mismatch line-breakdown bench-times clean
+.PHONY: all netlist layout layout-png osc blocks model logic-bench flow test measure-test signoff \
+	review-runs crossings mismatch line-breakdown bench-times jitter datasheet-plots clean
 
 all: osc
 
@@ -61,6 +61,16 @@ blocks: netlist layout
 	done
 	@for bench in $(BLOCK_BENCHES); do signoff sim build/blocks.toml $$bench --corner tt || exit 1; done
 
+# Run the model against the whole circuit at tt, the logic bench and the logic's flow
+model: netlist layout
+	signoff sim signoff/jarro.toml model --corner tt
+
+logic-bench:
+	bash tools/logic_bench.sh
+
+flow:
+	bash tools/flow.sh
+
 measure-test:
 	$(PYTHON) -m pytest -v tests
 
@@ -102,6 +112,33 @@ bench-times: netlist layout
 	bash tools/bench_times.sh > build/bench-times.txt
 	@mv build/bench-times.txt doc/bench-times.txt
 	@echo "wrote doc/bench-times.txt"
+
+# Estimate period jitter from .noise runs, each res_high_po's 4kTR added by hand. The noise
+# bench runs from a configuration outside signoff/ because the sign-off one selects KLU.
+JITTER := build/jitter
+JITTER_CELLS := "jarro_bias", "jarro_mirror", "jarro_ladder", "jarro_comparator"
+
+jitter: netlist layout
+	@mkdir -p $(JITTER)
+	@printf 'include = "signoff/jarro.toml"\n\n[[bench]]\nname = "jitter_noise"\ncommand = "python3 tools/jitter.py measure"\ncell = [%s]\n' '$(JITTER_CELLS)' > $(JITTER)/jitter.toml
+	signoff sim $(JITTER)/jitter.toml jitter_noise --corner tt,ss_cold,ff_hot -j 2 --out $(JITTER)/noise
+	signoff sim signoff/jarro.toml comparator --corner tt,ss_cold,ff_hot -j 2 --out $(JITTER)/comparator
+	$(PYTHON) tools/jitter.py report $(foreach corner,tt ss_cold ff_hot,$(corner)=$(JITTER)/noise/spec/jitter_noise/$(corner),$(JITTER)/comparator/spec/comparator/$(corner)) > $(JITTER)/jitter.txt
+	@mv $(JITTER)/jitter.txt doc/jitter.txt
+	@echo "wrote doc/jitter.txt"
+
+# Draw the datasheet's curves from the model, line, drift and start-up benches (needs matplotlib)
+PLOTS := build/plots
+
+datasheet-plots: netlist layout
+	@mkdir -p $(PLOTS)
+	@printf 'include = "signoff/jarro.toml"\n\n[[bench]]\nname = "startup_wave"\ndeck = "benches/startup_wave.sp"\n' > $(PLOTS)/plots.toml
+	signoff sim signoff/jarro.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/model
+	signoff sim signoff/jarro.toml line --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/line
+	signoff sim signoff/jarro.toml drift --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/drift
+	signoff sim $(PLOTS)/plots.toml startup_wave --corner tt -j 2 --out $(PLOTS)/startup
+	$(PYTHON) tools/datasheet_plots.py $(PLOTS)/line/spec/line $(PLOTS)/drift/spec/drift \
+		$(PLOTS)/startup/spec/startup_wave/tt $(PLOTS)/model/spec/model doc
 
 clean:
 	rm -rf build

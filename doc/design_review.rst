@@ -28,7 +28,8 @@ First review
        with the comparator and latch delay included.
      - signoff run: rows function_tt and function (osc at every corner), trim_min and
        trim_max (trim at -40 and 85 C at every corner, so ss_cold at 85 C too).
-       The calibration run at ff_hot is open until the model and the logic exist.
+       signoff run: calibration at ff_hot, -40 C lands on code 41 with a 1.50% step and
+       0.29% error, the worst being 0.65% at ff_hot, 85 C.
    * - R2
      - At ss, 85 C and code 127 any delay over 28 ns pulls f(127) under 1.25 MHz.
      - serious
@@ -63,13 +64,19 @@ First review
      - serious
      - Delay as a + b / sqrt(dV/dt) fitted per corner from the comparator runs at the
        slopes of codes 0, 64 and 127.
-     - Open: the model is not built yet (signoff/pending).
+     - signoff run: row model_agreement, model bench at every corner, printing the delay,
+       each term and the error at codes 0, 64 and 127. The fitted delay at ss_cold runs
+       from 39.8 ns (code 0) to 20.9 ns (code 127), and the error there is at most 0.05%
+       (model bench runs of the working tree before the release, build/model).
    * - R6
      - A calibration error printed in MHz passes a 50% error as 0.5.
      - serious
      - Figure is 100 abs(f - 1.000) / 1.000 from the model's period; fails when done
        never rises or range_error is set.
-     - Open: the model and the calibration logic are not built yet (signoff/pending).
+     - signoff run: row calibration (calibrate bench at every corner, -40 and 85 C),
+       which prints error_pct from the model's measured period and fails when done stays
+       low or range_error is set. The planted fault caps_double_area (both capacitors of
+       twice the area) ends the search with range_error and is caught on this row.
    * - R7
      - With a PTAT threshold VTH is about 0.39 V at -40 C, and a 2 mV comparator ripple
        budget gives about 1.8% peak to peak.
@@ -128,7 +135,13 @@ Second review
      - The calibration logic must save the code before each search, restore it on a
        cancel input and on range_error, and the datasheet must say that the crystal may
        stop only while busy is low. A cancel at every step of the search is to be tested.
-     - Open: the calibration logic is not built yet (signoff/pending).
+     - rtl/jarro_cal.sv saves the code at start and restores it on cancel and on
+       range_error. signoff run: row logic_bench, in which the logic bench cancels at the
+       settle and in the count window of every step, 7 steps with every bit kept and 8 with
+       every bit rejected (the extra code-0 step), and checks the restored code, busy and
+       done. The cancel runs drive osc from a light oscillator in the testbench instead of
+       the model, for speed. The planted fault cancel_keeps_trial_code is caught on this
+       row. The datasheet states the crystal rule.
 
 Third review
 ------------
@@ -152,8 +165,12 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - serious
      - The model must keep C and C_S apart, take C_S from the starting step, and measure
        t_d from the crossing to the next phase change.
-     - Open: the model is not built yet (signoff/pending). The line breakdown
-       (doc/line-breakdown.txt) already splits the starting step from the slope term.
+     - The model keeps c1, c2 and C_S per code apart. C_S comes from the starting step of
+       each ramp in a block run with the latch driven from the bench, and t_d from the
+       crossing to the PH edge in a block run with the latch, drivers and switches.
+       signoff run: row model_agreement prints each term and the error at codes 0, 64 and
+       127 at every corner, ss_cold and ff_hot included. C_S reads about 50, 105 and 190 fF
+       at codes 0, 64 and 127.
    * - T2
      - A device-a-unit extraction simulates about 430 devices and would take ripple to
        about 50 minutes a corner and CI past 120 minutes on two cores. A cascode drawn
@@ -184,7 +201,12 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - serious
      - While rst_n is low TRIM must follow trim_in, and the register must take trim_in at
        release. The datasheet must say that trim_in holds the stored code.
-     - Open: the calibration logic is not built yet (signoff/pending).
+     - In rtl/jarro_cal.sv trim = trim_in through a multiplexer until reset has been
+       released for two clocks, and the register loads trim_in on every clock while reset
+       is held. signoff run: rows logic_bench and logic_reset, whose reset test holds the
+       clock stopped, changes trim_in during reset and checks TRIM, resets in the middle of
+       a search, and counts every unknown output after reset. The datasheet's trim
+       procedure says that trim_in holds the stored code.
    * - T5
      - The CI budget left out the planted faults, each of which reruns its row at every
        corner.
@@ -200,7 +222,10 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - minor
      - Parameter sets typed into tests/cases/ that put 1.000 MHz at several codes and out
        of reach at both ends.
-     - Open: the logic bench is not built yet (signoff/pending).
+     - tests/cases/logic_*: ten parameter sets, written by tests/cases/logic_generate.py,
+       put 1.000 MHz between codes 0 and 1, 2 and 3, 40 and 41, 63 and 64, 100 and 101,
+       124 and 125, 126 and 127, and out of reach at both ends and far too fast (count
+       saturation). signoff run: row logic_bench.
    * - T7
      - Line read 0.48% at tt on the schematic against the plan's 0.3%, and the drawn core
        adds capacitance at SUM and the ramps.
@@ -215,6 +240,11 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - The kit's res_high_po is noiseless, so a .noise run leaves out the ladder's and
        R_B's thermal noise and a jitter estimate reads low.
      - finding on the datasheet
-     - 4kTR of each resistor must be added by hand in the jitter estimate, and the
-       datasheet must say so.
-     - Open: the datasheet is not written yet (signoff/pending).
+     - The failing case does not hold on this ngspice. With the kit's models that sign-off
+       uses, a lone res_high_po segment gives exactly its 4kTR in .noise, and the older
+       model file's isnoisy=0 has no effect. Adding 4kTR on top would count the resistors
+       twice, so the estimate drops the simulator's resistor noise and adds each
+       resistor's 4kTR by hand in its place, and fails if the two differ by more than 5%.
+     - make jitter (doc/jitter.txt): the two agree within 0.3% for R_L, the series
+       segment and R_B at every corner. The datasheet gives the estimate and says how it
+       was made.

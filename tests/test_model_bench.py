@@ -1,0 +1,194 @@
+"""Model bench measurements on synthetic waveforms"""
+
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import jarro_model_bench as bench  # noqa: E402
+from jarro_measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+def relaxation(halves, slopes, cap, cs, vth, delays, step_time=1e-9):
+    """Ramps and phases of an ideal twin-capacitor oscillator with SUM sharing its charge.
+
+    Side 1 charges first from 0 V. Each side has its own slope and crossing-to-phase delay.
+    """
+    time, ramp1, ramp2, phase1, phase2 = [], [], [], [], []
+    t, side, start, ramp = 0.0, 1, 0.0, {1: 0.0, 2: 0.0}
+    for _ in range(halves):
+        slope, delay = slopes[side], delays[side]
+        start_voltage = ramp[side]
+        length = (vth - start_voltage) / slope + delay
+        steps = int(length / step_time)
+        for index in range(steps):
+            now = t + index * step_time
+            ramp[side] = start_voltage + slope * (now - t)
+            ramp[3 - side] = 0.0
+            time.append(now)
+            ramp1.append(ramp[1])
+            ramp2.append(ramp[2])
+            phase1.append(VDD if side == 1 else 0.0)
+            phase2.append(VDD if side == 2 else 0.0)
+        t += length
+        sum_voltage = start_voltage + slope * length
+        side = 3 - side
+        ramp[side] = cs * sum_voltage / (cap[side] + cs)
+
+    # Show the last phase change
+    time.append(t)
+    ramp1.append(ramp[1] if side == 1 else 0.0)
+    ramp2.append(ramp[2] if side == 2 else 0.0)
+    phase1.append(VDD if side == 1 else 0.0)
+    phase2.append(VDD if side == 2 else 0.0)
+    return time, ramp1, ramp2, phase1, phase2
+
+
+def test_fit_line_known_answer():
+    time = [i * 1e-9 for i in range(100)]
+    value = [0.2 + 3e5 * t for t in time]
+    slope, offset = bench.fit_line(time, value, 10e-9, 90e-9)
+    assert slope == pytest.approx(3e5, rel=1e-9)
+    assert offset == pytest.approx(0.2, abs=1e-12)
+
+
+def test_fit_line_needs_points():
+    with pytest.raises(MeasureError, match="points"):
+        bench.fit_line([0.0, 1.0], [0.0, 1.0], 0.0, 1.0)
+
+
+def test_charge_phases_give_both_capacitors_and_sum():
+    current, cs, cap = 1.6e-6, 100e-15, {1: 1.6e-12, 2: 1.5e-12}
+    slopes = {side: current / (cap[side] + cs) for side in (1, 2)}
+    time, ramp1, ramp2, phase1, phase2 = relaxation(8, slopes, cap, cs, 0.5, {1: 15e-9, 2: 15e-9})
+    phases = bench.charge_phases(time, (ramp1, ramp2), phase1, phase2, VDD)
+    c1, c2, shared = bench.ramp_capacitances(phases, current)
+    assert c1 == pytest.approx(1.6e-12, rel=2e-3)
+    assert c2 == pytest.approx(1.5e-12, rel=2e-3)
+    assert shared == pytest.approx(100e-15, rel=2e-2)
+
+
+def test_charge_phases_need_both_sides():
+    current, cs, cap = 1.6e-6, 100e-15, {1: 1.6e-12, 2: 1.6e-12}
+    slopes = {side: current / (cap[side] + cs) for side in (1, 2)}
+    time, ramp1, ramp2, phase1, phase2 = relaxation(2, slopes, cap, cs, 0.5, {1: 15e-9, 2: 15e-9})
+    with pytest.raises(MeasureError, match="both ramps"):
+        bench.charge_phases(time, (ramp1, ramp2), phase1, phase2, VDD)
+
+
+def test_charge_phases_reject_falling_ramp():
+    current, cs, cap = 1.6e-6, 100e-15, {1: 1.6e-12, 2: 1.6e-12}
+    slopes = {side: current / (cap[side] + cs) for side in (1, 2)}
+    time, ramp1, ramp2, phase1, phase2 = relaxation(6, slopes, cap, cs, 0.5, {1: 15e-9, 2: 15e-9})
+    ramp1 = [-value for value in ramp1]
+    with pytest.raises(MeasureError, match="does not rise"):
+        bench.charge_phases(time, (ramp1, ramp2), phase1, phase2, VDD)
+
+
+@pytest.mark.parametrize("delays", [{1: 12e-9, 2: 30e-9}, {1: 30e-9, 2: 12e-9}])
+def test_phase_delays_keep_each_side(delays):
+    current, cs, cap = 1.6e-6, 0.0, {1: 1.6e-12, 2: 1.6e-12}
+    slopes = {side: current / cap[side] for side in (1, 2)}
+    time, ramp1, ramp2, phase1, phase2 = relaxation(6, slopes, cap, cs, 0.5, delays, step_time=0.2e-9)
+    threshold = [0.5] * len(time)
+    results = bench.phase_delays(time, (ramp1, ramp2), threshold, phase1, phase2, VDD, 0.0)
+    for result in results:
+        assert result["delay"] == pytest.approx(delays[result["side"]], abs=0.5e-9)
+        assert result["vth"] == pytest.approx(0.5)
+    assert {result["side"] for result in results} == {1, 2}
+
+
+def test_phase_delays_need_a_phase_change():
+    time = [i * 1e-9 for i in range(1000)]
+    ramp = [min(1.0, 2e6 * t) for t in time]
+    phase1 = [VDD if t > 10e-9 else 0.0 for t in time]
+    phase2 = [0.0] * len(time)
+    with pytest.raises(MeasureError, match="no phase change"):
+        bench.phase_delays(time, (ramp, [0.0] * len(time)), [0.5] * len(time), phase1, phase2, VDD, 0.0)
+
+
+def test_fit_delay_known_answer():
+    slopes = [2.7e5, 9.7e5, 1.6e6]
+    delays = [5e-9 + 1.2e-5 / math.sqrt(slope) for slope in slopes]
+    a, b = bench.fit_delay(slopes, delays)
+    assert a == pytest.approx(5e-9, rel=1e-6)
+    assert b == pytest.approx(1.2e-5, rel=1e-6)
+
+
+def test_fit_delay_needs_different_slopes():
+    with pytest.raises(MeasureError, match="different slopes"):
+        bench.fit_delay([1e6, 1e6], [10e-9, 11e-9])
+
+
+def test_ramp_pwl_crosses_at_its_slope():
+    points = bench.ramp_pwl(2, 1e6, 0.03, 0.5, 2)
+    (t0, v0), (t1, v1) = points[1], points[2]
+    assert v0 == pytest.approx(0.03)
+    assert (v1 - v0) / (t1 - t0) == pytest.approx(1e6)
+    assert v1 == pytest.approx(0.5 + 1e6 * bench.HOLD_PAST_CROSSING)
+
+
+@pytest.mark.parametrize("order", [(0, 127), (127, 0)])
+def test_period_errors_pick_the_worst(order):
+    model = {order[0]: 1.01e-6, order[1]: 0.997e-6}
+    circuit = {0: 1.0e-6, 127: 1.0e-6}
+    errors, worst = bench.period_errors(model, circuit)
+    assert errors[order[0]] == pytest.approx(1.0)
+    assert errors[order[1]] == pytest.approx(0.3)
+    assert worst == pytest.approx(1.0)
+
+
+def test_period_errors_need_the_same_codes():
+    with pytest.raises(MeasureError, match="same codes"):
+        bench.period_errors({0: 1e-6}, {64: 1e-6})
+
+
+def test_period_errors_reject_zero_period():
+    with pytest.raises(MeasureError, match="not positive"):
+        bench.period_errors({0: 1e-6}, {0: 0.0})
+
+
+def test_half_terms_known_answer():
+    params = {"c1": 1.6e-12, "c2": 1.6e-12, "cs_0": 0.1e-12, "cs_64": 0.1e-12, "cs_127": 0.1e-12,
+              "vth_0": 0.5, "vth_64": 0.5, "vth_127": 0.5, "i_fixed": 24e-8, "td_a": 10e-9, "td_b": 0.0}
+    params.update({f"i_bit{index}": 2 ** index * 1e-8 for index in range(7)})
+    ramp_term, delay_term = bench.half_terms(params, 64)
+    assert ramp_term == pytest.approx(1.6e-12 * 0.5 / 88e-8)
+    assert delay_term == pytest.approx(10e-9 * 1.6 / 1.7)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="environment"):
+        bench.Bench()
+
+
+CALIBRATED = {"freq_mhz": 1.004, "error_pct": 0.4, "final_code": 61, "step_pct": 1.1, "done": 1, "range_error": 0}
+
+
+def test_calibration_figures_pass_a_bracketed_search():
+    assert bench.calibration_figures(0, CALIBRATED, "")["error_pct"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("change", [{"range_error": 1, "done": 0}, {"done": 0}])
+def test_calibration_figures_fail_a_search_without_done(change):
+    figures = dict(CALIBRATED, **change)
+    assert bench.calibration_figures(1, figures, "")["error_pct"] == 100.0
+
+
+def test_calibration_figures_need_every_figure():
+    figures = dict(CALIBRATED)
+    del figures["step_pct"]
+    with pytest.raises(MeasureError, match="step_pct"):
+        bench.calibration_figures(0, figures, "")
+
+
+def test_calibration_figures_fail_a_crash_after_done():
+    with pytest.raises(MeasureError, match="failed"):
+        bench.calibration_figures(1, CALIBRATED, "vvp crashed")

@@ -40,8 +40,13 @@ The figures below come from the run `signoff run signoff/jarro.toml` in the clea
 | mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold | extracted core |
 | drift, -40 to 85 C (stretch) | at most 1.5% | 5.92% | 6.15% (missed) | ff_hot | extracted core |
 | comparator delay (stretch) | at most 5 ns | 28.3 ns | 39.2 ns (missed) | ss_cold, code 0 | extracted core |
+| model against circuit at codes 0, 64, 127 (model_agreement) | at most 1% | 0.11% | 0.19% | ff_hot, code 127 | model and extracted core |
+| error after calibration (calibration) | at most 1% | 0.54% | 0.65% | ff_hot, 85 C | model |
+| logic bench failures, unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | no corner | RTL in Icarus |
+| setup and hold slack, 5% derate (flow_setup, flow_hold) | at least 0 | | 4.28 ns, 0.16 ns | slow and fast | routed logic |
+| routing, antenna and unrouted-net violations (flow_violations) | 0 | 0 | | | routed logic |
 
-The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The rows of the model, the calibration logic and its flow are not built yet and stand in `signoff/pending`, as does the datasheet.
+The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The model, calibration and logic rows come from one `signoff run signoff/jarro.toml` on this release, whose table is `doc/signoff-table.md`, and the transistor rows of that run agree with the figures above. The datasheet (`doc/datasheet.md`) gives every row at every corner, the trim procedure, the model and the jitter estimate.
 
 The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%.
 
@@ -55,12 +60,12 @@ Beyond sign-off, `make crossings` runs each block's shortest bench at five cross
 
 ## Running it
 
-You need the tools of this machine: ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`) for the layout picture, and `signoff`, the project's sign-off command. `signoff` judges every row against the specification's locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`) for the layout picture, matplotlib for the datasheet's curves, and `signoff`, the project's sign-off command. `signoff` judges every row against the specification's locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`.ci/run` installs what it needs and calls `make test`. On a clean clone of commit 0e30a56 it took 19 minutes and 74.6 CPU-minutes on eight cores, against a budget of 90 CPU-minutes; `doc/bench-times.txt` gives the CPU time of each bench.
+`.ci/run` installs what it needs and calls `make test`. On a clean clone of commit 0e30a56, before the model, the calibration logic and its flow, it took 19 minutes and 74.6 CPU-minutes on eight cores. With them, one `signoff run signoff/jarro.toml` alone took 103 CPU-minutes and 29 minutes on eight cores, over the budget of 90 CPU-minutes, which stands open in `signoff/pending`. `doc/bench-times.txt` gives the CPU time of each transistor bench.
 
 These targets run outside CI and record their results, failures too:
 
@@ -72,20 +77,27 @@ These targets run outside CI and record their results, failures too:
 | `make bench-times` | `doc/bench-times.txt`, the CPU time of each sign-off bench |
 | `make review-runs` | `doc/review-runs.txt`, the runs that the design review asks for beyond sign-off |
 | `make layout-png` | `doc/jarro_mirror_layout.png` |
+| `make jitter` | `doc/jitter.txt`, the period-jitter estimate from .noise |
+| `make datasheet-plots` | the curves of `doc/datasheet.md` |
+
+`make model` runs the model bench at tt, `make logic-bench` the calibration logic's bench and `make flow` the logic's OpenROAD flow, each as sign-off runs it.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `xschem/` | the six leaf cells |
+| `model/jarro_model.sv` | the real-number model |
+| `rtl/jarro_cal.sv` | the calibration logic |
+| `flow/` | the OpenROAD flow settings and timing scripts of the calibration logic |
 | `layout/` | the Magic scripts that draw and extract the charging mirror |
 | `spice/jarro.spice` | the top level, with the TRIMB inverters and estimated wire loads between blocks |
-| `benches/` | the sign-off decks, and `benches/blocks/` the block testbenches |
+| `benches/` | the sign-off decks, the model's block decks in `benches/model/`, the Icarus testbenches, and `benches/blocks/` the block testbenches |
 | `tools/` | the measurements that turn each bench's waveforms into figures, and the scripts of the sweeps |
 | `tests/` | tests of the measurements on synthetic waveforms in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | the configurations of the crossings and mismatch sweeps, outside sign-off |
-| `doc/` | design notes, the design review table and the records of the sweeps |
+| `doc/` | the datasheet, design notes, the design review table and the records of the sweeps |
 
 ## Ports
 
@@ -94,3 +106,5 @@ These targets run outside CI and record their results, failures too:
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | TRIM[6:0] | input | trim code, mid code 64; a higher code raises the frequency |
 | CLK | output | oscillator clock, from the latch through a kit buffer (drives a flip-flop clock pin and 50 fF) |
+
+The calibration logic's ports, the trim procedure and the model's parameter file are described in `doc/datasheet.md`.

@@ -92,6 +92,18 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **Comparator delay.** The stretch row asks for 5 ns. The first cut took 16.7 ns at tt and 28.7 ns at ss_cold (code 0), as the design review expected at this current. The present comparator, whose trip no longer comes early, takes 28.3 ns at tt and 39.2 ns at ss_cold at code 0, the old early trip having hidden part of the delay. At the code-127 slope it takes 20.3 ns at ss_cold and 17.3 ns at ss 1.62 V, 85 C, inside the 25 ns budget that trim_max needs, and trim_max reads 1.307 MHz at ss_cold, 85 C.
 
+## Model and calibration
+
+**Forced ramps reset too early.** The model's delay bench forces both ramps from the bench and first dropped each one 20 ns after it crossed VTH. At ss_cold the comparator and latch take up to 40 ns at the code-0 slope, so the ramp would have lost its overdrive before the phase changed. Each forced ramp now keeps rising for 100 ns past its crossing. The later kick on VTH from the falling ramp decays with the ladder's filter long before the next crossing.
+
+**Second crossing of the same phase.** When the phase changes, the reset switch opens onto the bench's 100 Ohm source and the forced ramp dips below VTH and rises through it again. The delay measurement took that second crossing as a new one and found no phase change after it. Only the first crossing after each phase starts is now used.
+
+**Delay bench step.** With a 0.2 ns step the delay run at code 0 took 46 s of CPU at tt. At 2 ns it took 7 s and gave the same delay within 0.01 ns, while 10 ns moved it by 0.08 ns.
+
+**MF on the capacitors does nothing.** The kit's `sky130_fd_pr__cap_mim_m3_1` subcircuit takes only w, l and mult, so an MF value in the schematic is passed and ignored. The planted capacitor fault therefore doubles the length instead.
+
+**The model in Icarus.** The model costs about 0.27 s of CPU a simulated millisecond at 1 MHz, so one calibration (7.3 ms) takes a few seconds. The logic bench's cancel runs, which need no frequency accuracy, drive osc from a light oscillator in the testbench whose frequency follows 24 + code, and every search, the reset test and the control test run on the model.
+
 ## Simulation time
 
 One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the mirror's schematic, before the benches moved to the extracted core (`signoff sim` on one core, `--samples 0`). The extracted core has 35 devices where a device-a-unit extraction has 606.
