@@ -65,7 +65,7 @@ You need the tools of this machine: ngspice, xschem, Magic, Icarus Verilog, Yosy
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`.ci/run` installs what it needs and calls `make test`. On a clean clone of commit 0e30a56, before the model, the calibration logic and its flow, it took 19 minutes and 74.6 CPU-minutes on eight cores. With them, one `signoff run signoff/jarro.toml` alone took 103 CPU-minutes and 29 minutes on eight cores, over the budget of 90 CPU-minutes, which stands open in `signoff/pending`. `doc/bench-times.txt` gives the CPU time of each transistor bench.
+`.ci/run` installs what it needs and calls `make test`. On a clean clone of commit 0e30a56, before the model, the calibration logic and its flow, it took 19 minutes and 74.6 CPU-minutes on eight cores. With them, a clean-clone CI run of commit 7425d9e passed in 31.6 minutes and 108.8 CPU-minutes on eight cores, over the budget of 90 CPU-minutes, which stands open in `signoff/pending`. `doc/bench-times.txt` gives the CPU time of each transistor bench.
 
 These targets run outside CI and record their results, failures too:
 
