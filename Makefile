@@ -47,6 +47,11 @@ build/layout/jarro_mirror.spice: build/layout/jarro_mirror.gds layout/extract.tc
 layout-png: build/layout/jarro_mirror.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/jarro_mirror.gds doc/jarro_mirror_layout.png
 
+# Compare the merged netlist net by net with signoff's own device-a-unit extraction
+.PHONY: extract-check
+extract-check: netlist layout
+	$(PYTHON) -m pytest -v tests/test_extract.py
+
 # Run the main job: the whole oscillator at mid code at tt
 osc: netlist layout
 	signoff sim signoff/jarro.toml osc --corner tt

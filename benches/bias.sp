@@ -9,10 +9,10 @@ JARRO bias bench
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsupply vsup vdd 1
 
-xbias vdd 0 vbp vbpc jarro_bias
+xbias vdd 0 vbp vbpc 0 vdd jarro_bias
 xmirror vdd 0 vbp vbpc t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph1 ph2 ith ramp1 ramp2 jarro_mirror
 vith ith ithl 0
-xladder ithl vth 0 jarro_ladder
+xladder ithl vth 0 0 vdd jarro_ladder
 xcomparator1 vdd 0 vbp ramp1 vth s jarro_comparator
 xcomparator2 vdd 0 vbp ramp2 vth r jarro_comparator
 cs s 0 5f

@@ -12,13 +12,16 @@ save v(clk)
 
 * run both ends of the temperature range and the middle
 option temp=-40
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata drift_m40.txt v(clk)
 option temp=27
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata drift_27.txt v(clk)
 option temp=85
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata drift_85.txt v(clk)
 echo "vdd = $&supply" > drift.meta
 .endc

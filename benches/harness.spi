@@ -1,5 +1,13 @@
 * JARRO testbench harness
 
+* range and its time scale, 30.5 being 1 MHz over 32.768 kHz. A deck or signoff's
+* at = {...} sets them first, which wins. The 32 kHz range steps at 200 ns, because
+* 610 ns spread its periods by 2%.
+.param range=0 t_up=1 t_down=2
+.param tscale={range > 0.5 ? 30.5 : 1} tstep={range > 0.5 ? 200n : 20n}
+.csparam tmul = {tscale}
+.csparam step = {tstep}
+
 * supply through 1 Ohm
 rsupply vsup vdd 1
 
@@ -19,7 +27,12 @@ rcode2 code2 trim2 1k
 rcode1 code1 trim1 1k
 rcode0 code0 trim0 1k
 
-xdut vdd 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk jarro
+* range select through 1 kOhm, following the supply; a deck that toggles it sets t_up and t_down
+vrangectl rangectl 0 pwl(0 {range} {t_up} {range} {t_up+1n} {1-range} {t_down} {1-range} {t_down+1n} {range})
+erange rangeset 0 vol='v(vsup)*v(rangectl)'
+rrange rangeset rangein 1k
+
+xdut vdd 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rangein clk jarro
 
 * clock load: a flip-flop clock pin and 50 fF
 xsampler clk 0 0 0 vdd vdd sampled sky130_fd_sc_hd__dfxtp_1

@@ -12,10 +12,10 @@ vsup vsup 0 {vdd}
 rsupply vsup vdd 1
 
 * reference, unit array, ladder and both comparators at mid code, C1 charging
-xbias vdd 0 vbp vbpc jarro_bias
+xbias vdd 0 vbp vbpc 0 vdd jarro_bias
 xmirror vdd 0 vbp vbpc t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph1 ph2 ithm ramp1 ramp2 jarro_mirror
 vith ithm ith 0
-xladder ith vth 0 jarro_ladder
+xladder ith vth 0 0 vdd jarro_ladder
 xcomparator1 vdd 0 vbp ramp1 vth s jarro_comparator
 xcomparator2 vdd 0 vbp ramp2 vth r jarro_comparator
 cs s 0 5f

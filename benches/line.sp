@@ -12,15 +12,18 @@ save v(clk)
 * run the supply range at this corner's process and temperature
 alterparam vdd=1.62
 reset
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata line_162.txt v(clk)
 alterparam vdd=1.80
 reset
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata line_180.txt v(clk)
 alterparam vdd=1.98
 reset
-tran 20n 22u
+let stop = 22u * tmul
+tran $&step $&stop
 wrdata line_198.txt v(clk)
 .endc
 .end

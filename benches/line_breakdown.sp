@@ -16,7 +16,7 @@ vsup vsup 0 {vdd}
 
 * Mirror ratio and ladder at DC, RAMP1 held at half the threshold
 rpsupply vsup pvdd 1
-xpbias pvdd 0 pvbp pvbpc jarro_bias
+xpbias pvdd 0 pvbp pvbpc 0 pvdd jarro_bias
 ept6 pt6 0 pvdd 0 {floor(code/64)-2*floor(code/128)}
 ept5 pt5 0 pvdd 0 {floor(code/32)-2*floor(code/64)}
 ept4 pt4 0 pvdd 0 {floor(code/16)-2*floor(code/32)}
@@ -34,14 +34,14 @@ eptb0 ptb0 0 pvdd 0 {1-code+2*floor(code/2)}
 xpmirror pvdd 0 pvbp pvbpc pt6 pt5 pt4 pt3 pt2 pt1 pt0 ptb6 ptb5 ptb4 ptb3 ptb2 ptb1 ptb0
 + pvdd 0 pith pramp1 pramp2 jarro_mirror
 vpith pith pith_ladder 0
-xpladder pith_ladder pvth 0 jarro_ladder
+xpladder pith_ladder pvth 0 0 pvdd jarro_ladder
 vpic pramp1 pramp1_held 0
 epramp1 pramp1_held 0 pvth 0 0.5
 vpramp2 pramp2 0 0
 
 * Comparator input charge, ideal ramp near the code-64 slope from 0 V past the threshold
 rcsupply vsup cvdd 1
-xcbias cvdd 0 cvbp cvbpc jarro_bias
+xcbias cvdd 0 cvbp cvbpc 0 cvdd jarro_bias
 ecinn cinn 0 pvth 0 1
 vcin cinp_drive cinp 0
 bcinp cinp_drive 0 v = v(pvth) * min(max((time - {t_charge}) / {ramp_time}, 0), 1.1)

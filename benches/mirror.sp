@@ -7,9 +7,9 @@ JARRO mirror bench
 vsup vsup 0 {vdd}
 rsupply vsup vdd 1
 
-xbias vdd 0 vbp vbpc jarro_bias
+xbias vdd 0 vbp vbpc 0 vdd jarro_bias
 xmirror vdd 0 vbp vbpc t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph1 ph2 ith ramp1 ramp2 jarro_mirror
-xladder ith vth 0 jarro_ladder
+xladder ith vth 0 0 vdd jarro_ladder
 
 * code 127, PH1 on
 rt6 vdd t6 1k

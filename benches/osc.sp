@@ -9,7 +9,8 @@ vsup vsup 0 {vdd}
 
 .control
 save v(clk) i(vsup) v(xdut.vth)
-tran 20n 26u
+let stop = 26u * tmul
+tran $&step $&stop
 wrdata osc.txt v(clk) i(vsup) v(xdut.vth)
 echo "vdd = $&supply" > osc.meta
 .endc

@@ -10,8 +10,8 @@ vsup vsup 0 pwl(0 0 {tramp} {vdd})
 
 .control
 save v(clk)
-let stop = ramp + 36u
-tran 20n $&stop
+let stop = ramp + 36u * tmul
+tran $&step $&stop
 wrdata startup.txt v(clk)
 echo "vdd = $&supply" > startup.meta
 echo "tramp = $&ramp" >> startup.meta

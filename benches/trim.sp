@@ -13,11 +13,13 @@ save v(clk)
 * run both code ends
 alterparam code=0
 reset
-tran 20n 70u
+let stop = 70u * tmul
+tran $&step $&stop
 wrdata trim_0.txt v(clk)
 alterparam code=127
 reset
-tran 20n 16u
+let stop = 16u * tmul
+tran $&step $&stop
 wrdata trim_127.txt v(clk)
 echo "vdd = $&supply" > trim.meta
 .endc

@@ -185,8 +185,12 @@ foreach line $placement {
     lappend table [split $line ""]
 }
 
-# Report each group's units and centroid, in pitches from the centre cell
+# Report each group's units and centroid, in pitches from the centre cell. A
+# group off centre by more than 0.001 pitch stops the script, since on this
+# grid any real offset is at least 1/64 pitch.
+set centroid_tolerance 0.001
 set centre_row [expr {([llength $table] - 1) / 2}]
+set placement_errors {}
 foreach group $groups {
     set count 0
     set sum_x 0.0
@@ -203,6 +207,25 @@ foreach group $groups {
     set centroid_x [expr {$count ? $sum_x / $count : 0.0}]
     set centroid_y [expr {$count ? $sum_y / $count : 0.0}]
     puts [format "jarro_mirror: %-4s %2d units, centroid (%+.3f, %+.3f)" $drain_net($group) $count $centroid_x $centroid_y]
+    if {$count == 0} {
+        lappend placement_errors "$drain_net($group) has no units"
+    } elseif {abs($centroid_x) > $centroid_tolerance || abs($centroid_y) > $centroid_tolerance} {
+        lappend placement_errors [format "%s centroid (%+.3f, %+.3f) is off the centre cell by more than %.3f pitch" \
+            $drain_net($group) $centroid_x $centroid_y $centroid_tolerance]
+    }
+}
+
+# Require the two outer rows to be equal
+if {[lindex $placement 0] ne [lindex $placement end]} {
+    lappend placement_errors "the outer placement rows differ"
+}
+
+# Stop before drawing if the placement is not common-centroid
+if {[llength $placement_errors] > 0} {
+    foreach message $placement_errors {
+        puts stderr "jarro_mirror: $message"
+    }
+    exit 1
 }
 
 # Open the cell

@@ -205,3 +205,127 @@ def test_crossings_tell_edges_apart():
 def test_wrong_trace_count_fails():
     with pytest.raises(measure.MeasureError, match="expected 3 traces"):
         measure.read_wrdata(os.path.join(CASES, "trim_known", "trim_0.txt"), 3)
+
+
+# Range switch
+
+def test_range_switch_known_answer():
+    figures = run("range_switch", "range_switch_clean")
+
+    # Up: the first good 32 kHz period ends at 176.518 us, edge_up at 20.7 us; down: 500.343 and 461.176 us
+    assert figures["up_us"] == pytest.approx(155.8176, abs=1e-3)
+    assert figures["down_us"] == pytest.approx(39.1676, abs=1e-3)
+    assert figures["switch_us"] == pytest.approx(155.8176, abs=1e-3)
+    assert figures["longest_half_us"] == pytest.approx(22.5, abs=1e-3)
+
+
+def test_range_switch_stall_fails():
+    with pytest.raises(measure.MeasureError, match="stall: a half period of 32 us"):
+        run("range_switch", "range_switch_stall")
+
+
+def test_range_switch_stopped_clock_is_a_stall(capsys):
+    with pytest.raises(measure.MeasureError, match="stall: the clock stopped after edge_up"):
+        run("range_switch", "range_switch_stopped")
+    assert "the figure is the window's length, 440.476 us" in capsys.readouterr().err
+
+
+def copy_case(tmp_path, case, meta=None):
+    """A copy of a case folder, with its meta file rewritten line by line by `meta`."""
+    folder = tmp_path / case
+    shutil.copytree(os.path.join(CASES, case), folder)
+    if meta is not None:
+        name = next(folder.glob("*.meta"))
+        name.write_text("".join(meta(line) for line in name.read_text().splitlines(keepends=True)))
+    return str(folder)
+
+
+def test_range_switch_swapped_edges_fail(tmp_path):
+    def swap(line):
+        return line.replace("edge_up", "edge_x").replace("edge_down", "edge_up").replace("edge_x", "edge_down")
+    with pytest.raises(measure.MeasureError, match="must come after edge_up"):
+        measure.bench_range_switch(copy_case(tmp_path, "range_switch_clean", swap))
+
+
+# Brown-out
+
+@pytest.mark.parametrize("case, worst, second", [("brownout_fourth_worst", "dip090_us", "dip045_us"),
+                                                 ("brownout_second_worst", "dip045_us", "dip090_us")])
+def test_brownout_worst_dip_either_order(case, worst, second):
+    figures = run("brownout", case)
+    assert figures["dip030_us"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["dip060_us"] == pytest.approx(3.0, abs=1e-3)
+    assert figures[worst] == pytest.approx(26.5, abs=1e-3)
+    assert figures[second] == pytest.approx(15.0, abs=1e-3)
+    assert figures["recover_us"] == pytest.approx(26.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["brownout_stuck", "brownout_stopped"])
+def test_brownout_without_recovery_reads_the_window(case):
+    figures = run("brownout", case)
+
+    # The last dip returns at 284.25 us and the record ends at 344.25 us
+    assert figures["dip090_us"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["recover_us"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["dip045_us"] == pytest.approx(15.0, abs=1e-3)
+
+
+def test_brownout_after_an_unrecovered_dip_fails(tmp_path):
+    folder = copy_case(tmp_path, "brownout_stuck", lambda line: line.replace("dips = 4", "dips = 5"))
+    with open(os.path.join(folder, "brownout.meta"), "a") as handle:
+        handle.write("dip4_level = 1.2\ndip4_start = 320e-6\ndip4_return = 325e-6\n")
+    with pytest.raises(measure.MeasureError, match="never recovered from dip 3"):
+        measure.bench_brownout(folder)
+
+
+def test_brownout_dips_out_of_order_fail(tmp_path):
+    folder = copy_case(tmp_path, "brownout_fourth_worst",
+                       lambda line: "dip1_start = 30e-6\n" if line.startswith("dip1_start") else line)
+    with pytest.raises(measure.MeasureError, match="dip 0 does not fall"):
+        measure.bench_brownout(folder)
+
+
+def test_brownout_needs_settled_clock_before_a_dip(tmp_path):
+    folder = copy_case(tmp_path, "brownout_fourth_worst",
+                       lambda line: "dip0_start = 3e-6\n" if line.startswith("dip0_start") else line)
+    with pytest.raises(measure.MeasureError, match="the clock before dip 0: 2 periods, need 5"):
+        measure.bench_brownout(folder)
+
+
+# Missing and garbled inputs of the recovery benches
+
+RECOVERY_CASES = [("range_switch", "range_switch_clean", "edge_down"),
+                  ("brownout", "brownout_fourth_worst", "dip2_return")]
+
+
+@pytest.mark.parametrize("bench, case, key", RECOVERY_CASES)
+def test_recovery_bench_missing_waveform_fails(tmp_path, bench, case, key):
+    folder = copy_case(tmp_path, case)
+    os.remove(os.path.join(folder, f"{bench}.txt"))
+    with pytest.raises(measure.MeasureError, match="no such waveform"):
+        measure.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("bench, case, key", RECOVERY_CASES)
+def test_recovery_bench_garbled_meta_fails(tmp_path, bench, case, key):
+    folder = copy_case(tmp_path, case, lambda line: line.replace(f"{key} =", f"{key} :"))
+    with pytest.raises(measure.MeasureError, match="expected 'name = number'"):
+        measure.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("bench, case, key", RECOVERY_CASES)
+def test_recovery_bench_missing_meta_key_fails(tmp_path, bench, case, key):
+    folder = copy_case(tmp_path, case, lambda line: "" if line.startswith(key) else line)
+    with pytest.raises(measure.MeasureError, match=f"no {key}"):
+        measure.BENCHES[bench](folder)
+
+
+def test_recovery_bench_command_line_fails(tmp_path, capsys):
+    assert measure.main(["jarro_measure.py", "brownout", str(tmp_path)]) == 1
+    assert "brownout.meta: no such file" in capsys.readouterr().err
+
+
+def test_recovery_needs_four_periods_in_the_window():
+    # Three good periods count as a stopped clock; a fourth lets the first one count
+    assert measure.recovery_time([0.5, 1.5, 2.5, 3.5], 0.0, 4.0, 1.0, "window") == (4.0, False)
+    assert measure.recovery_time([0.5, 1.5, 2.5, 3.5, 4.5], 0.0, 5.0, 1.0, "window") == (1.5, True)

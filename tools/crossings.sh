@@ -2,41 +2,52 @@
 # Crossings sweep
 set -uo pipefail
 
-CONFIG=sweeps/crossings.toml
-RUNS=build/signoff-cross
-LOGS=$RUNS/logs
-OUTPUT=doc/crossings.txt
-BENCHES="bias mirror comparator osc line trim startup"
+CONFIG=${CONFIG:-sweeps/crossings.toml}
+RUNS=${RUNS:-build/signoff-cross}
+OUTPUT=${OUTPUT:-doc/crossings.txt}
+BENCHES=${BENCHES:-bias mirror comparator osc line trim startup brownout range_switch}
 SLOTS=${SLOTS:-2}
+DRY_RUN=${DRY_RUN:-0}
 
 # Read the crossings and note the circuit
-corners=$(python3 tools/sweeps.py corners $CONFIG) || exit 1
-rm -rf "$LOGS"
-mkdir -p "$LOGS"
-python3 tools/sweeps.py state $CONFIG "$LOGS/state.json" || exit 1
+corners=$(python3 tools/sweeps.py corners "$CONFIG") || exit 1
+if [ "$DRY_RUN" != 1 ]; then
+  rm -rf "$RUNS"
+  mkdir -p "$RUNS"
+  python3 tools/sweeps.py state "$CONFIG" "$RUNS/state.json" || exit 1
+fi
 
-# Run one bench at one crossing, keeping its output and exit status
+# Run signoff sim in a folder of its own, keeping its command line, output and exit status
 run() {
-  local corner=$1 temp=$2 bench=$3 extra=()
-  [ "$bench" = osc ] && extra=(--samples 0)
-  signoff sim $CONFIG "$bench" --corner "$corner" --at "temp=$temp" "${extra[@]}" -j 1 \
-    --out "$RUNS/$corner/$bench" > "$LOGS/$corner.$bench.log" 2>&1
-  echo $? > "$LOGS/$corner.$bench.rc"
-  echo "done $bench at $corner (exit $(cat "$LOGS/$corner.$bench.rc"))"
+  local folder=$1
+  shift
+  mkdir -p "$folder"
+  echo "$*" > "$folder/command"
+  "$@" > "$folder/log" 2>&1
+  echo $? > "$folder/rc"
+  echo "done $(basename "$folder") (exit $(cat "$folder/rc"))"
 }
 
-# Keep at most SLOTS runs going, one core each
+# Run each crossing, at most SLOTS runs of one core each at a time
+folders=()
 while read -r corner temp; do
-  for bench in $BENCHES; do
-    while [ "$(jobs -rp | wc -l)" -ge "$SLOTS" ]; do
-      wait -n
-    done
-    echo "start $bench at $corner ($temp C)"
-    run "$corner" "$temp" "$bench" &
+  folder=$RUNS/$corner
+  command=(signoff sim "$CONFIG" $BENCHES --corner "$corner" --at "temp=$temp" --samples 0 -j 1
+           --out "$folder/out")
+  folders+=("$folder")
+  if [ "$DRY_RUN" = 1 ]; then
+    echo "${command[*]}"
+    continue
+  fi
+  while [ "$(jobs -rp | wc -l)" -ge "$SLOTS" ]; do
+    wait -n
   done
+  echo "start $corner ($temp C)"
+  run "$folder" "${command[@]}" &
 done <<< "$corners"
 wait
+[ "$DRY_RUN" != 1 ] || exit 0
 
-# Write the record; it fails if any run failed or missed a binding row
+# Write the record; it fails on a run that failed or a circuit that changed
 echo "writing $OUTPUT"
-python3 tools/sweeps.py crossings $CONFIG "$LOGS" $OUTPUT $BENCHES
+python3 tools/sweeps.py crossings "$CONFIG" "$RUNS/state.json" "$OUTPUT" "${folders[@]}"

@@ -237,6 +237,7 @@ def bench_osc(folder):
     start, stop = rises[first], rises[first + count]
     return {
         "freq_mhz": frequency_mhz(rises, first, count),
+        "freq_khz": 1e3 * frequency_mhz(rises, first, count),
         "duty_pct": duty_pct(rises, falls, first, count),
         "idd_ua": -1e6 * average(time, supply, start, stop),
         "vth_v": average(time, threshold, start, stop),
@@ -259,6 +260,7 @@ def bench_trim(folder):
     for code, name in ((0, "fmin_mhz"), (127, "fmax_mhz")):
         _, _, rises, _, first = settled_periods(os.path.join(folder, f"trim_{code}.txt"), meta["vdd"])
         result[name] = frequency_mhz(rises, first, 10)
+        result[name.replace("_mhz", "_khz")] = 1e3 * result[name]
     return result
 
 
@@ -383,6 +385,139 @@ def bench_comparator(folder):
     return result
 
 
+# Recovery after an event
+
+def meta_values(meta, path, *names):
+    missing = [name for name in names if name not in meta]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return [meta[name] for name in names]
+
+
+def edges_between(rises, start, stop):
+    return [edge for edge in rises if start <= edge <= stop]
+
+
+def steady_period(edges, count, label):
+    """Mean of the last `count` periods of edges, which must agree within 0.5%."""
+    record = periods(edges)
+    if len(record) < count:
+        raise MeasureError(f"{label}: {len(record)} periods, need {count}")
+    last = record[-count:]
+    spread = spread_pct(last)
+    if spread > 0.5:
+        raise MeasureError(f"{label} has not settled: its last {count} periods spread {spread:.3g}%")
+    return mean(last)
+
+
+def window_length(label, t_ref, t_end, why):
+    print(f"{label}: {why}, so the figure is the window's length, "
+          f"{1e6 * (t_end - t_ref):.6g} us", file=sys.stderr)
+    return t_end - t_ref
+
+
+def stopped(edges):
+    """Why the clock of a window counts as stopped (fewer than 4 periods), or ''."""
+    return f"the clock runs {max(len(edges) - 1, 0)} periods" if len(edges) < 5 else ""
+
+
+def recovery_time(rises, t_ref, t_end, settled, label):
+    """Time from t_ref to the end of the first good period in the window up to t_end,
+    and whether one was found."""
+    inside = edges_between(rises, t_ref, t_end)
+    if stopped(inside):
+        return window_length(label, t_ref, t_end, stopped(inside)), False
+    try:
+        return start_time(inside, t_ref, settled), True
+    except MeasureError:
+        return window_length(label, t_ref, t_end, "no period settles within 2%"), False
+
+
+def longest_half(time, rises, falls, after):
+    """Longest time between successive crossings that ends after `after`, and its end.
+    A half period still running at the end of the record counts up to that end."""
+    edges = sorted(rises + falls) + [time[-1]]
+    found = (0.0, after)
+    for earlier, later in zip(edges, edges[1:]):
+        if later > after and later - earlier > found[0]:
+            found = (later - earlier, later)
+    return found
+
+
+def bench_range_switch(folder):
+    path = os.path.join(folder, "range_switch.meta")
+    vdd, edge_up, edge_down = meta_values(read_meta(path), path, "vdd", "edge_up", "edge_down")
+    if edge_down <= edge_up:
+        raise MeasureError(f"{path}: edge_down ({edge_down:.6g} s) must come after edge_up ({edge_up:.6g} s)")
+    time, _, rises, falls = clock_edges(os.path.join(folder, "range_switch.txt"), vdd)
+    if not time[0] < edge_up or edge_down >= time[-1]:
+        raise MeasureError(f"range_switch.txt: the RANGE edges lie outside the record "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    # Settle and recover in each new range
+    result, settled = {}, {}
+    for name, start, stop, words in (("up", edge_up, edge_down, "32 kHz"),
+                                     ("down", edge_down, time[-1], "1 MHz")):
+        label = f"the {words} window after edge_{name}"
+        inside = edges_between(rises, start, stop)
+        if stopped(inside):
+            result[f"{name}_us"] = 1e6 * window_length(label, start, stop, stopped(inside))
+            continue
+        count = 5 if words == "1 MHz" and len(inside) - 1 >= 12 else 3
+        settled[name] = steady_period(inside, count, label)
+        result[f"{name}_us"] = 1e6 * recovery_time(rises, start, stop, settled[name], label)[0]
+    result["switch_us"] = max(result["up_us"], result["down_us"])
+    figures = ", ".join(f"{name} {value:.6g}" for name, value in result.items())
+
+    # Judge stalls against the settled 32 kHz period, twice its half period
+    if "up" not in settled:
+        raise MeasureError(f"stall: the clock stopped after edge_up ({figures})")
+    if "down" in settled and settled["down"] >= settled["up"]:
+        raise MeasureError(f"the clock after edge_up ({1e6 * settled['up']:.6g} us) is no slower than after "
+                           f"edge_down ({1e6 * settled['down']:.6g} us): RANGE edges swapped")
+    half, end = longest_half(time, rises, falls, edge_up)
+    result["longest_half_us"] = 1e6 * half
+    if half > settled["up"]:
+        raise MeasureError(f"stall: a half period of {1e6 * half:.6g} us ending at {1e6 * end:.6g} us is longer "
+                           f"than the settled 32 kHz period, {1e6 * settled['up']:.6g} us ({figures})")
+    return result
+
+
+def bench_brownout(folder):
+    path = os.path.join(folder, "brownout.meta")
+    meta = read_meta(path)
+    vdd, dips = meta_values(meta, path, "vdd", "dips")
+    if dips != int(dips) or dips < 1:
+        raise MeasureError(f"{path}: dips must be a whole number of at least 1, not {dips:g}")
+    names = [(f"dip{k}_level", f"dip{k}_start", f"dip{k}_return") for k in range(int(dips))]
+    table = [meta_values(meta, path, *keys) for keys in names]
+    time, _, rises, _ = clock_edges(os.path.join(folder, "brownout.txt"), vdd)
+
+    # Check the order of the dips
+    ends = [start for _, start, _ in table[1:]] + [time[-1]]
+    previous = time[0]
+    for k, ((_, start, back), end) in enumerate(zip(table, ends)):
+        if not previous < start < back < end:
+            raise MeasureError(f"{path}: dip {k} does not fall between the previous window and the next dip "
+                               f"(start {start:.6g} s, return {back:.6g} s)")
+        previous = back
+
+    # Measure each dip against the clock just before it
+    result, recovered = {}, True
+    for k, ((level, start, back), end) in enumerate(zip(table, ends)):
+        name = f"dip{round(100 * level):03d}_us"
+        if name in result or not 0 <= level < 10:
+            raise MeasureError(f"{path}: dip {k} level {level:g} V repeats or lies outside 0 to 9.99 V")
+        if not recovered:
+            raise MeasureError(f"dip {k} has no settled reference, because the clock never recovered from "
+                               f"dip {k - 1} ({', '.join(f'{key} {value:.6g}' for key, value in result.items())})")
+        settled = steady_period(edges_between(rises, time[0], start), 5, f"the clock before dip {k}")
+        seconds, recovered = recovery_time(rises, back, end, settled, f"dip {k} ({level:g} V)")
+        result[name] = 1e6 * seconds
+    result["recover_us"] = max(result.values())
+    return result
+
+
 BENCHES = {
     "osc": bench_osc,
     "line": bench_line,
@@ -393,6 +528,8 @@ BENCHES = {
     "comparator": bench_comparator,
     "bias": bench_bias,
     "mirror": bench_mirror,
+    "range_switch": bench_range_switch,
+    "brownout": bench_brownout,
 }
 
 

@@ -2,21 +2,30 @@
 # Mismatch sweep
 set -uo pipefail
 
-CONFIG=sweeps/mismatch.toml
-FOLDER=build/signoff-mismatch
-OUTPUT=doc/mismatch.txt
+CONFIG=${CONFIG:-sweeps/mismatch.toml}
+RUNS=${RUNS:-build/signoff-mismatch}
+OUTPUT=${OUTPUT:-doc/mismatch.txt}
+BENCHES=${BENCHES:-osc trim}
+SAMPLES=${SAMPLES:-20}
+SLOTS=${SLOTS:-2}
+DRY_RUN=${DRY_RUN:-0}
 
-# Note the circuit
-rm -f $FOLDER/sim.log $FOLDER/sim.rc $FOLDER/state.json
-mkdir -p $FOLDER
-python3 tools/sweeps.py state $CONFIG $FOLDER/state.json || exit 1
+# Run the sampled rows of both ranges where their own corners and temperatures place them
+folder=$RUNS/run
+command=(signoff sim "$CONFIG" $BENCHES --samples "$SAMPLES" -j "$SLOTS" --out "$folder/out")
+echo "${command[*]}"
+[ "$DRY_RUN" != 1 ] || exit 0
 
-# Run the sampled rows where their own corners and temperatures place them
-echo "signoff sim $CONFIG osc trim --samples 20 -j 2"
-signoff sim $CONFIG osc trim --samples 20 -j 2 --out $FOLDER/run 2>&1 | tee $FOLDER/sim.log
-echo "${PIPESTATUS[0]}" > $FOLDER/sim.rc
-echo "signoff sim exited with $(cat $FOLDER/sim.rc)"
+# Note the circuit and run
+rm -rf "$RUNS"
+mkdir -p "$folder"
+echo "$BENCHES, $SAMPLES samples" > "$folder/title"
+python3 tools/sweeps.py state "$CONFIG" "$RUNS/state.json" || exit 1
+echo "${command[*]}" > "$folder/command"
+"${command[@]}" 2>&1 | tee "$folder/log"
+echo "${PIPESTATUS[0]}" > "$folder/rc"
+echo "signoff sim exited with $(cat "$folder/rc")"
 
-# Write the record; it fails on a failed run, a missed row or a changed circuit
+# Write the record; it fails on a run that failed or a circuit that changed
 echo "writing $OUTPUT"
-python3 tools/sweeps.py mismatch $CONFIG $FOLDER $OUTPUT
+python3 tools/sweeps.py mismatch "$CONFIG" "$RUNS/state.json" "$OUTPUT" "$folder"

@@ -8,6 +8,8 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=VBP}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VBPC}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=RANGE}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=RANGEB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA L=20 W=0.42 nf=1 mult=192 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=PA}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
@@ -44,16 +46,45 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VGN}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VRB}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
 T {114 fingers of the MN1 unit, K = 114 x 16/192 = 9.5. Two fingers share a drain to halve the junction on VBP} 1530 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 0 0 0 {name=RB1 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1760 -30 0 0 {name=l25 lab=VRB}
-C {devices/lab_pin.sym} 1760 30 0 0 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1760 0 0 0 {name=RB1 W=0.69 L=90.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1760 -30 0 0 {name=l501 lab=VRX}
+C {devices/lab_pin.sym} 1760 30 0 0 {name=l502 lab=VSS}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l503 lab=VSS}
 T {ladder segment, R_B = 1 || 1 = 0.5 segment for 192 I_u: VTH follows R_L / R_B} 1790 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=RB2 W=1 L=131 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l28 lab=VRB}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 2000 0 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=RB2 W=0.69 L=90.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l504 lab=VRX}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l505 lab=VSS}
+C {devices/lab_pin.sym} 2000 0 0 0 {name=l506 lab=VSS}
 T {in parallel with RB1} 2050 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 600 0 0 {name=RBX1 W=0.35 L=74.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1760 570 0 0 {name=l507 lab=VRB}
+C {devices/lab_pin.sym} 1760 630 0 0 {name=l508 lab=VRB1}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l509 lab=VSS}
+T {R_BX = 7 R_B in two bars, so I_u falls by M = 8 in the 32 kHz range} 1790 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 600 0 0 {name=RBX2 W=0.35 L=74.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l510 lab=VRB1}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l511 lab=VRX}
+C {devices/lab_pin.sym} 2000 600 0 0 {name=l512 lab=VSS}
+T {second bar of R_BX} 2050 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=MBX
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 570 0 1 {name=l513 lab=VRB}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l514 lab=RANGEB}
+C {devices/lab_pin.sym} 2320 630 0 1 {name=l515 lab=VRX}
+C {devices/lab_pin.sym} 2320 600 0 1 {name=l516 lab=VSS}
+T {shorts R_BX in the 1 MHz range: 4/0.15 is about 100 Ohm at 75 mV, 0.5% of R_B} 2360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPKG L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l31 lab=VGN}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l32 lab=SENSE}

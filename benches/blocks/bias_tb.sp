@@ -20,7 +20,7 @@ xcasc out vbpc mid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.12
 vs1 s1 0 pwl(0 0 {tfast} {vdd})
 rs1 s1 vdd1 1
 vm1 vdd1 vb1 0
-xb1 vb1 0 vbp1 vbpc1 jarro_bias
+xb1 vb1 0 vbp1 vbpc1 0 vb1 jarro_bias
 xl1 vdd1 vbp1 vbpc1 ld1 bias_load
 vl1 ld1 0 pwl(0 0 {tfast} 0.5)
 xu1 vdd1 vbp1 vbpc1 iu1 unit_probe
@@ -30,7 +30,7 @@ vu1 iu1 0 pwl(0 0 {tfast} 0.5)
 vs2 s2 0 pwl(0 0 {tslow} {vdd})
 rs2 s2 vdd2 1
 vm2 vdd2 vb2 0
-xb2 vb2 0 vbp2 vbpc2 jarro_bias
+xb2 vb2 0 vbp2 vbpc2 0 vb2 jarro_bias
 xl2 vdd2 vbp2 vbpc2 ld2 bias_load
 vl2 ld2 0 pwl(0 0 {tslow} 0.5)
 xu2 vdd2 vbp2 vbpc2 iu2 unit_probe
@@ -41,7 +41,7 @@ vs3 s3 0 {vdd}
 vr3 s3r s3 pulse(0 0.05 100u 1n 1n 37.46n 76.92n)
 rs3 s3r vdd3 1
 vm3 vdd3 vb3 0
-xb3 vb3 0 vbp3 vbpc3 jarro_bias
+xb3 vb3 0 vbp3 vbpc3 0 vb3 jarro_bias
 xl3 vdd3 vbp3 vbpc3 ld3 bias_load
 vl3 ld3 0 0.5
 xu3 vdd3 vbp3 vbpc3 iu3 unit_probe

@@ -42,7 +42,7 @@ Vph2 p2 vss pwl(0 {vdd} 100n {vdd} {100n+tedge} 0 500n 0 {500n+tedge} {vdd}
 Rph1 p1 ph1 1k
 Rph2 p2 ph2 1k
 
-Xcaps ramp1 ramp2 ph1 ph2 vss jarro_caps
+Xcaps ramp1 ramp2 ph1 ph2 vss vdd vss jarro_caps
 
 * Start C2 from ground, as in the oscillator. Without this the operating point
 * has RAMP2 and SUM near VDD and the first edge kicks the slow stand-in bias.
@@ -51,7 +51,7 @@ Xcaps ramp1 ramp2 ph1 ph2 vss jarro_caps
 * Leakage copy: both resets off, ramps held near the highest threshold
 Vleak1 leak1 vss 0.6
 Vleak2 leak2 vss 0.6
-Xleak leak1 leak2 vss vss vss jarro_caps
+Xleak leak1 leak2 vss vss vss vdd vss jarro_caps
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * supply and bias
 vs s 0 {vdd}
 rs s vdd 1
-xbias vdd 0 vbp vbpc jarro_bias
+xbias vdd 0 vbp vbpc 0 vdd jarro_bias
 
 * rest of the mirror on VBP and VBPC: 151 units with cascodes into 0.5 V
 xrest_unit rmid vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=151 m=151
@@ -29,9 +29,9 @@ xg2 cs vth cs vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 vcs cs 0 1.1
 cwire vth 0 20f
 .ends
-xlad1 ith1m vth1 0 jarro_ladder
+xlad1 ith1m vth1 0 0 vdd jarro_ladder
 xload1 vdd vth1 vth_load
-xlad2 ith2 vth2 0 jarro_ladder
+xlad2 ith2 vth2 0 0 vdd jarro_ladder
 xload2 vdd vth2 vth_load
 
 .control

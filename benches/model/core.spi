@@ -30,11 +30,11 @@ xtrimb1 trim1 0 0 vdd vdd trimb1 sky130_fd_sc_hd__inv_1
 xtrimb0 trim0 0 0 vdd vdd trimb0 sky130_fd_sc_hd__inv_1
 
 * reference, charging mirror and threshold
-xbias vdd 0 vbp vbpc jarro_bias
+xbias vdd 0 vbp vbpc 0 vdd jarro_bias
 xmirror vdd 0 vbp vbpc trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 ph1 ph2 ith ramp1 ramp2 jarro_mirror
-xladder ith vth 0 jarro_ladder
-xcaps ramp1 ramp2 ph1 ph2 0 jarro_caps
+xladder ith vth 0 0 vdd jarro_ladder
+xcaps ramp1 ramp2 ph1 ph2 0 vdd 0 jarro_caps
 
 * comparators on the ramps and the threshold
 xcomparator1 vdd 0 vbp ramp1 vth compare1 jarro_comparator

@@ -250,8 +250,75 @@ def make_trim_and_drift():
     write_meta(folder, "drift.meta", {"vdd": 1.8})
 
 
+def make_range_switch():
+    # Switch up mid-period and settle 155.82 us later, then down in 39.17 us; the stall case
+    # stretches the third period after the switch to 64 us
+    vdd, fast, slow = 1.8, 1e-6, 1 / 32768
+    edge_up, edge_down = 20.7e-6, 461.17578125e-6
+    before = [fast] * 20
+    down = [slow, 8e-6, 4e-6, 2e-6, 1.5e-6, 1.1e-6, 1.05e-6] + [fast] * 20
+    meta = {"vdd": vdd, "edge_up": edge_up, "edge_down": edge_down}
+    for name, longest in (("range_switch_clean", 45e-6), ("range_switch_stall", 64e-6)):
+        folder = case(name)
+        up = [3e-6, 10e-6, longest, 36e-6 + 45e-6 - longest, 31.5e-6] + [slow] * 10
+        edges = edges_from_periods(0.5e-6, before + up + down)
+        write_traces(folder, "range_switch.txt", [clock(edges, 0.5, vdd, edges[-1] + 0.2e-6)])
+        write_meta(folder, "range_switch.meta", meta)
+
+    # Stop the clock for good at the switch
+    folder = case("range_switch_stopped")
+    edges = edges_from_periods(0.5e-6, before)
+    write_traces(folder, "range_switch.txt", [clock(edges + [520e-6], 0.5, vdd, 520e-6)])
+    write_meta(folder, "range_switch.meta", meta)
+
+
+BROWNOUT_LEVELS = (0.3, 0.45, 0.6, 0.9)
+
+
+def brownout_edges(recoveries, stop, period=1e-6):
+    """Rising edges of a 1 MHz clock through four 21 us dips, 81 us apart from 20.25 us on.
+    Each recovery is (delay to the first edge or None for a clock that never restarts, slow
+    periods or None for a clock that stays 10 times slow); the clock stops from each dip's
+    start to that first edge."""
+    starts = [20.25e-6 + 81e-6 * k for k in range(len(recoveries))]
+    returns = [start + 21e-6 for start in starts]
+    ends = starts[1:] + [stop]
+    edges = [0.5e-6]
+    while edges[-1] + period < starts[0]:
+        edges.append(edges[-1] + period)
+    for back, end, (delay, slow) in zip(returns, ends, recoveries):
+        if delay is None:
+            continue
+        edges.append(back + delay)
+        step = period if slow is not None else 10 * period
+        for length in slow or []:
+            edges.append(edges[-1] + length)
+        while edges[-1] + step < end:
+            edges.append(edges[-1] + step)
+    meta = {"vdd": 1.8, "dips": len(recoveries)}
+    for k, (level, start, back) in enumerate(zip(BROWNOUT_LEVELS, starts, returns)):
+        meta.update({f"dip{k}_level": level, f"dip{k}_start": start, f"dip{k}_return": back})
+    return edges + [stop], meta
+
+
+def make_brownout():
+    # Recover in 1.5, 3.0, 15.0 and 26.5 us, the slow pair after the second and fourth dips
+    stop = 344.25e-6
+    quick, short, slow, slower = (0.5e-6, []), (0.7e-6, [1.3e-6]), (2e-6, [6e-6, 4e-6, 2e-6]), \
+        (3e-6, [10e-6, 6e-6, 4e-6, 2.5e-6])
+    stuck, stopped = (2e-6, None), (None, None)
+    for name, recoveries in (("brownout_fourth_worst", (quick, slow, short, slower)),
+                             ("brownout_second_worst", (quick, slower, short, slow)),
+                             ("brownout_stuck", (quick, slow, short, stuck)),
+                             ("brownout_stopped", (quick, slow, short, stopped))):
+        folder = case(name)
+        edges, meta = brownout_edges(recoveries, stop)
+        write_traces(folder, "brownout.txt", [clock(edges, 0.5, 1.8, stop)])
+        write_meta(folder, "brownout.meta", meta)
+
+
 if __name__ == "__main__":
     for maker in (make_osc, make_line, make_ripple, make_startup, make_bias, make_mirror,
-                  make_comparator, make_trim_and_drift):
+                  make_comparator, make_trim_and_drift, make_range_switch, make_brownout):
         print(f"writing {maker.__name__[5:]} cases")
         maker()
