@@ -238,7 +238,8 @@ def run_section(folder):
 CROSSINGS_NOTE = [
     "Each crossing runs at its own temperature (`--at temp=T`) with `--samples 0`. The rows of the",
     "32 kHz range set RANGE = 1 in their own `at` key, so each run covers both ranges. The mirror",
-    "bench sweeps -40 and 85 C and the line bench 1.62 to 1.98 V inside the deck.",
+    "bench sweeps -40 and 85 C and the line bench 1.62 to 1.98 V inside the deck. Note that",
+    "`--corner` places every row at the crossing, including the rows stated for tt only.",
 ]
 
 MISMATCH_NOTE = [
