@@ -12,7 +12,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout layout-png osc blocks model logic-bench flow test measure-test signoff \
-	review-runs crossings mismatch line-breakdown bench-times jitter datasheet-plots clean
+	review-runs crossings mismatch brownout-sweep line-breakdown bench-times jitter datasheet-plots clean
 
 all: osc
 
@@ -92,13 +92,16 @@ test: netlist layout measure-test signoff
 review-runs: netlist layout
 	bash tools/review_runs.sh > doc/review-runs.txt
 
-# Record the crossings and the mismatch sweeps outside sign-off
+# Record the crossings, mismatch and brownout sweeps outside sign-off
 
 crossings: netlist layout
 	bash tools/crossings.sh
 
 mismatch: netlist layout
 	bash tools/mismatch.sh
+
+brownout-sweep: netlist layout
+	bash tools/brownout_sweep.sh
 
 # Split the line figure into its contributors at the three corners
 BREAKDOWN := build/line/breakdown

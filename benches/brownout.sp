@@ -4,8 +4,9 @@ JARRO brownout bench
 
 * Four 20 us dips with 1 us edges, each followed by a recovery window that
 * ends at the next dip: 40 us at 1 MHz, 600 us at 32 kHz (200 us and a
-* dozen periods).
-.param code=64
+* dozen periods). A run with fewer dips (dips = 1 to 3) stops at the end of
+* its last window.
+.param code=64 dips=4
 .param level0=0.3 level1=0.45 level2=0.6 level3=0.9
 .param tedge=1u tdip=20u
 .param twindow={range > 0.5 ? 600u : 40u}
@@ -13,7 +14,7 @@ JARRO brownout bench
 .param start1={start0+2*tedge+tdip+twindow}
 .param start2={start1+2*tedge+tdip+twindow}
 .param start3={start2+2*tedge+tdip+twindow}
-.param tend={start3+2*tedge+tdip+twindow}
+.param tend={dips > 3.5 ? start3+2*tedge+tdip+twindow : (dips > 2.5 ? start3 : (dips > 1.5 ? start2 : start1))}
 
 * time the supply is back at 1.62 V on each rising edge
 .param back0={start0+tedge+tdip+tedge*(1.62-level0)/(vdd-level0)}
@@ -29,6 +30,7 @@ vsup vsup 0 pwl(0 {vdd}
 .ic v(xdut.ramp1)=0 v(xdut.ramp2)=0 v(xdut.xlatch.q)=0
 
 .csparam supply = {vdd}
+.csparam count = {dips}
 .csparam stop = {tend}
 .csparam l0 = {level0}
 .csparam l1 = {level1}
@@ -48,7 +50,7 @@ save v(clk)
 tran $&step $&stop
 wrdata brownout.txt v(clk)
 echo "vdd = $&supply" > brownout.meta
-echo "dips = 4" >> brownout.meta
+echo "dips = $&count" >> brownout.meta
 echo "dip0_level = $&l0" >> brownout.meta
 echo "dip0_start = $&s0" >> brownout.meta
 echo "dip0_return = $&b0" >> brownout.meta

@@ -1,10 +1,12 @@
 * JARRO testbench harness
 
-* range and its time scale, 30.5 being 1 MHz over 32.768 kHz. A deck or signoff's
-* at = {...} sets them first, which wins. The 32 kHz range steps at 200 ns, because
-* 610 ns spread its periods by 2%.
+* range and its time scale, 30.5 being 1 MHz over 32.768 kHz. The last definition
+* of a parameter wins in ngspice, so a deck sets its own values after this file, and
+* signoff repeats an at = {...} value at the deck's end. The 32 kHz range steps at
+* 100 ns: 610 ns spread its periods by 2%, and 200 ns shortened four periods in a
+* row by 1% at tt after 1.4 ms.
 .param range=0 t_up=1 t_down=2
-.param tscale={range > 0.5 ? 30.5 : 1} tstep={range > 0.5 ? 200n : 20n}
+.param tscale={range > 0.5 ? 30.5 : 1} tstep={range > 0.5 ? 100n : 20n}
 .csparam tmul = {tscale}
 .csparam step = {tstep}
 

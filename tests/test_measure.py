@@ -247,6 +247,15 @@ def test_range_switch_swapped_edges_fail(tmp_path):
         measure.bench_range_switch(copy_case(tmp_path, "range_switch_clean", swap))
 
 
+def test_range_switch_edges_beyond_the_record_fail(tmp_path):
+    def harness_values(line):
+        if line.startswith("edge_"):
+            return line.split("=")[0] + ("= 1.0000000005\n" if line.startswith("edge_up") else "= 2.0000000005\n")
+        return line
+    with pytest.raises(measure.MeasureError, match="RANGE edges lie outside the record"):
+        measure.bench_range_switch(copy_case(tmp_path, "range_switch_clean", harness_values))
+
+
 # Brown-out
 
 @pytest.mark.parametrize("case, worst, second", [("brownout_fourth_worst", "dip090_us", "dip045_us"),
@@ -268,6 +277,26 @@ def test_brownout_without_recovery_reads_the_window(case):
     assert figures["dip090_us"] == pytest.approx(60.0, abs=1e-6)
     assert figures["recover_us"] == pytest.approx(60.0, abs=1e-6)
     assert figures["dip045_us"] == pytest.approx(15.0, abs=1e-3)
+
+
+def test_brownout_single_dip_reads_to_the_end_of_the_record(tmp_path):
+    folder = copy_case(tmp_path, "brownout_fourth_worst", lambda line: line.replace("dips = 4", "dips = 1"))
+
+    # End the record where the second dip would start, as a one-dip run does
+    record = os.path.join(folder, "brownout.txt")
+    with open(record) as handle:
+        lines = [line for line in handle if line.startswith("#") or float(line.split()[0]) < 101.25e-6]
+    with open(record, "w") as handle:
+        handle.writelines(lines)
+    assert measure.bench_brownout(folder) == pytest.approx({"dip030_us": 1.5, "recover_us": 1.5}, abs=1e-3)
+
+    # Keep only the dip that the clock never recovers from
+    def last_only(line):
+        if line.startswith("dip0_"):
+            return ""
+        return line.replace("dips = 4", "dips = 1").replace("dip3_", "dip0_")
+    folder = copy_case(tmp_path / "stuck", "brownout_stuck", last_only)
+    assert measure.bench_brownout(folder) == pytest.approx({"dip090_us": 60.0, "recover_us": 60.0}, abs=1e-6)
 
 
 def test_brownout_after_an_unrecovered_dip_fails(tmp_path):

@@ -104,29 +104,23 @@ C {devices/lab_pin.sym} 740 230 0 0 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l41 lab=VSS}
 T {one NMOS unit: 16 I_u} 750 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MPX L=20 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l42 lab=SENSE}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l42 lab=SX}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l43 lab=VBP}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 1000 200 0 0 {name=l45 lab=VDD}
-T {4 mirror units: raise SENSE as VBP nears its final value, soon enough to end the kick before it overshoots} 1010 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MNX L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 170 0 0 {name=l46 lab=SENSE}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l47 lab=VBPC}
-C {devices/lab_pin.sym} 1260 230 0 0 {name=l48 lab=VGN}
-C {devices/lab_pin.sym} 1260 200 0 0 {name=l49 lab=VSS}
-T {weak, on only while VBPC is near VDD: about 5 nA once running (W=0.42 L=20 fails the ss DC solution at 0 V)} 1270 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 mirror units: raise SENSE as the core current nears its final value, soon enough to end the kick before it overshoots} 1010 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MPU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l50 lab=START}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l51 lab=SENSE}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l53 lab=VDD}
-T {raises START while SENSE is low} 1530 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=MNS L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LVT and stronger than MNU, so START rises while SENSE sits a junction above the dipped supply} 1530 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=MNS L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 170 0 0 {name=l54 lab=START}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l55 lab=VGN}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l57 lab=VSS}
-T {NMOS unit: holds START low once VGN is up. While MPKG charges VGN it pulls START down to about 0.8 V, which softens MNK} 1790 240 0 0 0.15 0.15 {}
+T {holds START low once VGN is up. At W=5 L=1 the charge left on VGN after a dip held START at 0.3 V} 1790 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 170 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 2000 200 0 0 {name=l59 lab=START}
@@ -151,12 +145,12 @@ C {devices/lab_pin.sym} 700 400 0 0 {name=l71 lab=VBPC}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l73 lab=VDD}
 T {MOS decoupling of VBPC to VDD, about 1.5 pF} 750 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNU L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 0 {name=l77 lab=START}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l78 lab=SENSE}
 C {devices/lab_pin.sym} 1260 430 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l80 lab=VSS}
-T {inverter with MPU: drops START as soon as SENSE rises} 1270 440 0 0 0.15 0.15 {}
+T {inverter with MPU, weak so that its threshold sits high} 1270 440 0 0 0.15 0.15 {}
 T {Beta-multiplier current reference} -400 -600 0 0 0.25 0.25 {}
 T {Each mirror unit (W=0.42 L=20) under VBP and VBPC carries I_u, about 18 nA at tt.} -400 -570 0 0 0.25 0.25 {}
 C {devices/capa.sym} -2000 -2000 0 0 {name=CWIRE1
@@ -165,3 +159,45 @@ value=7.5f}
 C {devices/lab_pin.sym} -2000 -2030 0 0 {name=lwire1a lab=VGN}
 C {devices/lab_pin.sym} -2000 -1970 0 0 {name=lwire1b lab=VSS}
 T {estimated wire load, VGN runs to the 114 fingers of MN2} -1960 -1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=MPXC L=2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 430 0 0 {name=l517 lab=SENSE}
+C {devices/lab_pin.sym} 960 400 0 0 {name=l518 lab=VBPC}
+C {devices/lab_pin.sym} 1000 370 0 0 {name=l519 lab=SX}
+C {devices/lab_pin.sym} 1000 400 0 0 {name=l520 lab=VDD}
+T {cascode as MPAC, so SENSE sees the current the core carries. Without it MPX held SENSE high while a choked cascode starved the core after a supply dip} 1010 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MDA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l521 lab=VSS}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l521g lab=VSS}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l522 lab=PA}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l521b lab=VSS}
+T {n+ clamp to VSS, its source junction. PA touches only p+ in the well at VDD, and the kick dragged it to -3.2 V at ss_cold through the model's drain charge. The kit's diode models stopped the transient in the kick} 230 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 600 0 0 {name=MDB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 570 0 0 {name=l523 lab=VSS}
+C {devices/lab_pin.sym} 440 600 0 0 {name=l523g lab=VSS}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l524 lab=PB}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l523b lab=VSS}
+T {as MDA, for PB (-3.7 V unclamped)} 490 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MCS L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 570 0 0 {name=l525 lab=VSS}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l526 lab=SENSE}
+C {devices/lab_pin.sym} 740 630 0 0 {name=l527 lab=VSS}
+C {devices/lab_pin.sym} 740 600 0 0 {name=l528 lab=VSS}
+T {about 0.2 pF on SENSE, so SENSE stays where a supply dip left it (a junction above the dipped supply) when the supply returns, and START kicks until the core current charges it} 750 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MPY L=20 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l530a lab=VDD}
+C {devices/lab_pin.sym} 960 600 0 0 {name=l530b lab=VBP}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l530c lab=Y}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=l530d lab=VDD}
+T {2 units as MPA but with no cascode. Against MPXC they tell a choked cascode, which left SENSE high while VBPC sat above VBP after a 0.45 V dip} 1010 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 600 0 0 {name=MNY1 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l531a lab=Y}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l531b lab=Y}
+C {devices/lab_pin.sym} 1260 630 0 0 {name=l531c lab=VSS}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l531d lab=VSS}
+T {diode of the 2-unit copy} 1270 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNY2 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l532a lab=SENSE}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l532b lab=Y}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l532c lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l532d lab=VSS}
+T {pulls SENSE down with 2 I_u against the 4 I_u of MPXC, so SENSE falls only while the cascodes carry less than half} 1530 640 0 0 0.15 0.15 {}

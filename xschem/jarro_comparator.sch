@@ -200,9 +200,9 @@ value=2f}
 C {devices/lab_pin.sym} -1400 -2030 0 0 {name=lwire3a lab=Y}
 C {devices/lab_pin.sym} -1400 -1970 0 0 {name=lwire3b lab=VSS}
 T {estimated wire load} -1360 -1960 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1100 -2000 0 0 {name=CWELL
-m=1
-value=5f}
-C {devices/lab_pin.sym} -1100 -2030 0 0 {name=lwell1a lab=TAIL}
-C {devices/lab_pin.sym} -1100 -1970 0 0 {name=lwell1b lab=VSS}
-T {estimated n-well load of the input pair} -1060 -1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -2000 0 0 {name=MWELL L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=4 ps=8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1080 -2030 0 0 {name=lwell1a lab=VSS}
+C {devices/lab_pin.sym} -1120 -2000 0 0 {name=lwell1g lab=VSS}
+C {devices/lab_pin.sym} -1080 -2000 0 0 {name=lwell1c lab=VSS}
+C {devices/lab_pin.sym} -1080 -1970 0 0 {name=lwell1b lab=TAIL}
+T {junction of the input pair's n-well (about 6 x 6 um) to the substrate, as the n+ source junction of equal zero-bias capacitance. The kit's well diodes stopped the transient when the start-up kick drove TAIL below VSS} -1060 -1960 0 0 0.2 0.2 {}
