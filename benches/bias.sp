@@ -2,8 +2,9 @@ JARRO bias bench
 .include spice/jarro.spice
 
 * The reference with its real loads: the unit array at mid code, the ladder
-* through an ammeter, and both comparators. The figure is the time for the
-* threshold current to settle within 2%.
+* through an ammeter, and both comparators. The figures are the time for the
+* threshold current to settle within 2%, and the lowest voltages reached by the
+* gate-only PMOS nodes PA and PB and by the comparator wells.
 .param tramp=1u t_release=1n
 .csparam supply = {vdd}
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
@@ -51,7 +52,7 @@ xclampp vbp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xclampn xbias.vgn gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save i(vith)
+save i(vith) v(xbias.pa) v(xbias.pb) v(xcomparator1.tail) v(xcomparator2.tail)
 echo "vdd = $&supply" > bias.meta
 echo "floor = 3e-7" >> bias.meta
 
@@ -60,14 +61,14 @@ alterparam tramp=1u
 alterparam t_release=1n
 reset
 tran 5n 40u
-wrdata bias_ramp1u.txt i(vith)
+wrdata bias_ramp1u.txt i(vith) v(xbias.pa) v(xbias.pb) v(xcomparator1.tail) v(xcomparator2.tail)
 echo "tramp_fast = 1e-6" >> bias.meta
 
 * run the slow ramp
 alterparam tramp=100u
 reset
 tran 20n 140u
-wrdata bias_ramp100u.txt i(vith)
+wrdata bias_ramp100u.txt i(vith) v(xbias.pa) v(xbias.pb) v(xcomparator1.tail) v(xcomparator2.tail)
 echo "tramp_slow = 1e-4" >> bias.meta
 
 * release from the forced zero-current state
@@ -75,7 +76,7 @@ alterparam tramp=1u
 alterparam t_release=20u
 reset
 tran 5n 60u
-wrdata bias_release.txt i(vith)
+wrdata bias_release.txt i(vith) v(xbias.pa) v(xbias.pb) v(xcomparator1.tail) v(xcomparator2.tail)
 echo "t_release = 2e-5" >> bias.meta
 .endc
 .end

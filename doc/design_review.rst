@@ -248,3 +248,149 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - make jitter (doc/jitter.txt): the two agree within 0.3% for R_L, the series
        segment and R_B at every corner. The datasheet gives the estimate and says how it
        was made.
+
+Fourth review
+-------------
+
+The plan's fourth version, which adds the 32 kHz deep-sleep range, was read against the
+specification by a reviewer who had no part in it, and its cases were worked by hand.
+Findings F1, F2, F3 belong to the calibration logic of the 32 kHz range, which is not
+built yet. They stand open in ``signoff/pending`` under the key logic_32k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - F1
+     - After a RANGE change TRIM keeps the other range's code. At ff, -40 C the two ranges
+       land on codes 41 and 42, and each running on the other's code is 1.4 to 1.8% off.
+     - serious
+     - Open. TRIM must be trim_in through a multiplexer whenever no search runs, and a
+       search's result must come out on ``code`` for the SoC to store.
+     - None yet. Logic bench cases for a RANGE change during a 32 kHz step and with the
+       clock stopped are to come with the logic's 32 kHz range.
+   * - F2
+     - An oscillator that stops during a search ends on a wrong code with done high (code
+       64, 32% fast, in both ranges).
+     - serious
+     - Open. A 32 kHz window not ended 10 ms after its settle, or a 1 MHz window of fewer
+       than 64 edges, must end the search with range_error.
+     - None yet. Logic bench cases with the oscillator stopped after a rejected and after a
+       kept bit are to come with the logic's 32 kHz range.
+   * - F3
+     - At ss, 85 C, code 0 in the 32 kHz range two periods need 287 us against a 250 us
+       settle, and twice the longest window is 9.2 ms against an 8 ms timeout.
+     - minor
+     - Open. Settle 300 us and time out after 10 ms.
+     - None yet.
+   * - F4
+     - Two CPU baselines stood for the same release (35.6 and 108.8 CPU-minutes).
+     - minor
+     - One new measurement replaces both: ``make bench-times`` for the benches and
+       ``/usr/bin/time`` around a clean-clone ``.ci/run`` for the whole.
+     - @CPU_F4@
+   * - F5
+     - The 32 kHz delay budget (t_d at most 2% of T/2) was neither reachable (about 266 ns
+       at code 127, tt) nor the one that trim_32k_max needs.
+     - minor
+     - The budget is t_d(ss, 85 C, code 127) - 0.76 t_d(tt, code 64) at most 0.6 us in the
+       32 kHz range. The row it protects, trim_32k_max, is the test.
+     - @TRIM32_F5@
+
+Review of the first release
+---------------------------
+
+The released netlists, waveforms, layout, extraction, model, logic and flow were read and
+simulated, and each case below was shown by a run. G5, G6 and G8 belong to the calibration
+logic, the model's reader and the datasheet, and stand open in ``signoff/pending`` under the
+keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - G1
+     - A merged extraction that lost a group's mult (bit 6 at mult = 1), every coupling
+       capacitor, or every SUM and BIT capacitor still passed the pex check, which
+       compares only m and needs half of Magic's capacitance.
+     - serious
+     - layout/extract.tcl fails unless every merged group gets its mult and the units add
+       up, and writes capacitors down to 0.001 fF (0.01 fF dropped about 2% of the coupling
+       on the ramps).
+     - tests/test_extract.py (``make extract-check``, run by ``make test``) compares the
+       merged netlist net by net with signoff's own device-a-unit extraction within 1%
+       (largest difference 0.65%, 2417.6 fF in all) and fails on a dropped mult and on
+       synthetic netlists with a capacitor 2% off or a mult missing. The planted fault
+       mult_dropped_bit6 in signoff/jarro_mirror.toml is caught by that test.
+   * - G2
+     - The ladder's and R_B's res_high_po were W = 1, a width that Magic's generator does
+       not draw, and no DRC flags it.
+     - serious for drawing
+     - Every res_high_po is at a drawn width (R_L and R_B W = 0.69, R_X and R_BX W =
+       0.35), and the 1 MHz range is centred again at code 64.
+     - @G2_RUN@
+   * - G3
+     - At ss_cold the kick drove PB to -3.72 V and PA to -3.19 V, and the drawn array's HD
+       to -1.6 V at ff_hot, through the kit pfet's drain charge partition.
+     - minor
+     - n+ junctions to VSS clamp PA and PB (1/0.5 nfets with gate and drain on VSS,
+       because the kit's diode models stopped the transient in the kick). HD is a drain
+       node inside the drawn array, where the extracted junctions stand, and is not
+       clamped. The cause is in the design notes, and the pending item
+       bias_kick_overstress has left.
+     - @G3_RUN@
+   * - G4
+     - Swapping one H and one F unit in the top row moved FD's centroid by a third of a
+       pitch, and LVS and pex passed.
+     - minor
+     - layout/jarro_mirror.tcl stops when a group's centroid is off the array's centre or
+       the outer rows differ.
+     - tests/test_layout.py draws copies of the script with a swapped top pair and with
+       outer rows that differ, and both stop. The planted LVS fault now moves a symmetric
+       quad (bit6_quad_on_bit5), so that it passes the placement check and is caught by
+       LVS.
+   * - G5
+     - A start edge with cancel held starts a search for one clock.
+     - minor
+     - Open. A start edge while cancel is high must be ignored.
+     - None yet.
+   * - G6
+     - The model reads ``c1 1.52p`` as 1.52 F and accepts trailing text.
+     - minor
+     - Open. The reader must reject any value with trailing text.
+     - None yet.
+   * - G7
+     - In the kick the comparator's TAIL (the input pair's well) fell to -0.54 V at
+       ss_cold and -0.92 V at ff_hot, held only by a 5 fF capacitor.
+     - minor
+     - The well's junction to the substrate is in the schematic, as the n+ junction of a
+       1/0.5 nfet of about the same zero-bias capacitance, because the kit's deep n-well
+       diode stopped the transient in the kick.
+     - @G7_RUN@
+   * - G8
+     - The datasheet says 7.3 ms for a search (7.24 ms), "beyond code 127" for a
+       range_error that an exact hit at code 127 also gives, and lets a late load replace a
+       result.
+     - minor
+     - Open. The figure and wording are to be corrected with the datasheet's 32 kHz range,
+       and the load input goes with F1.
+     - None yet.
+   * - G9
+     - At ss_cold a 20 us dip to 0.3 V left the oscillator 10 to 27 times slow for more
+       than 250 us, and dips to 0.45 and 0.6 V took 163 and 54 us.
+     - serious
+     - The start-up leg senses the current through a cascode, holds its sense node on a
+       0.2 pF capacitor so that the node stays where the dip left it, and compares the
+       cascoded copy with an uncascoded one, which catches a choked cascode. The design
+       notes give the cause and the versions tried.
+     - @G9_RUN@

@@ -28,6 +28,14 @@ def test_osc_known_answer():
     assert figures["vth_v"] == pytest.approx(0.5, abs=1e-6)
 
 
+def test_osc_stopped_clock_reads_one_period_as_long_as_the_record():
+    figures = run("osc", "osc_stopped")
+    assert figures["freq_khz"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["freq_mhz"] == pytest.approx(0.025, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(3.0, abs=1e-6)
+    assert "duty_pct" not in figures
+
+
 def test_osc_drifting_record_fails():
     with pytest.raises(measure.MeasureError, match="not settled"):
         run("osc", "osc_drifting")
@@ -162,6 +170,46 @@ def test_bias_that_never_starts_reads_the_whole_record():
     figures = run("bias", "bias_dead")
     assert figures["release_us"] == pytest.approx(40.0, abs=1e-6)
     assert figures["start_us"] == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, pa, pb, tail", [
+    ("bias_release_worst", -0.48, -0.52, -0.42),
+    ("bias_ramp_worst", -0.44, -0.50, -0.33),
+])
+def test_bias_node_minima_over_all_runs(case, pa, pb, tail):
+    figures = run("bias", case)
+    assert figures["pa_min_v"] == pytest.approx(pa, abs=1e-9)
+    assert figures["pb_min_v"] == pytest.approx(pb, abs=1e-9)
+    assert figures["tail_min_v"] == pytest.approx(tail, abs=1e-9)
+
+
+def test_bias_takes_the_lower_tail_in_either_order(tmp_path):
+    case = os.path.join(CASES, "bias_release_worst")
+    shutil.copy(os.path.join(case, "bias.meta"), tmp_path)
+
+    # Swap the two tail columns
+    for name in ("bias_ramp1u.txt", "bias_ramp100u.txt", "bias_release.txt"):
+        with open(os.path.join(case, name)) as source, open(tmp_path / name, "w") as target:
+            for line in source:
+                fields = line.split()
+                if len(fields) == 10:
+                    line = " ".join(fields[:6] + fields[8:] + fields[6:8]) + "\n"
+                target.write(line)
+
+    assert run("bias", "bias_release_worst")["tail_min_v"] == pytest.approx(-0.42, abs=1e-9)
+    assert measure.bench_bias(str(tmp_path))["tail_min_v"] == pytest.approx(-0.42, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["bias_ramp1u.txt", "bias_ramp100u.txt", "bias_release.txt"])
+def test_bias_missing_node_column_fails(tmp_path, name):
+    case = os.path.join(CASES, "bias_ramp_worst")
+    for other in ("bias.meta", "bias_ramp1u.txt", "bias_ramp100u.txt", "bias_release.txt"):
+        shutil.copy(os.path.join(case, other), tmp_path)
+    with open(os.path.join(case, name)) as source, open(tmp_path / name, "w") as target:
+        for line in source:
+            target.write(line if line.startswith("#") else " ".join(line.split()[:8]) + "\n")
+    with pytest.raises(measure.MeasureError, match="expected 5 traces, found 4"):
+        measure.bench_bias(str(tmp_path))
 
 
 def test_bias_reference_time_past_record_fails(tmp_path):

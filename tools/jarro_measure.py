@@ -232,6 +232,21 @@ def frequency_mhz(rises, first, count):
 def bench_osc(folder):
     meta = read_meta(os.path.join(folder, "osc.meta"))
     vdd, count = meta["vdd"], 10
+
+    # A clock that stopped gets the highest frequency its record allows
+    path = os.path.join(folder, "osc.txt")
+    time, (clock, supply, threshold), rises, _ = clock_edges(path, vdd, traces=3)
+    if len(rises) < 3:
+        span = time[-1] - time[0]
+        print(f"{path}: the clock stopped ({len(rises)} rising edges in {1e6 * span:.6g} us), so the figure "
+              f"is the frequency of one period as long as the record", file=sys.stderr)
+        return {
+            "freq_mhz": 1 / span / 1e6,
+            "freq_khz": 1 / span / 1e3,
+            "idd_ua": -1e6 * average(time, supply, time[0], time[-1]),
+            "vth_v": average(time, threshold, time[0], time[-1]),
+        }
+
     time, (clock, supply, threshold), rises, falls, first = settled_periods(
         os.path.join(folder, "osc.txt"), vdd, count=count, traces=3)
     start, stop = rises[first], rises[first + count]
@@ -335,10 +350,18 @@ def bench_bias(folder):
         "release": meta["t_release"],
     }
     result = {}
+    lowest = {"pa": math.inf, "pb": math.inf, "tail": math.inf}
     for case, t_ref in cases.items():
-        time, (current,) = read_wrdata(os.path.join(folder, f"bias_{case}.txt"), 1)
+        time, (current, pa, pb, tail1, tail2) = read_wrdata(os.path.join(folder, f"bias_{case}.txt"), 5)
         result[f"{case}_us"] = 1e6 * settle_time(time, [abs(value) for value in current], t_ref, floor)
+        lowest["pa"] = min(lowest["pa"], min(pa))
+        lowest["pb"] = min(lowest["pb"], min(pb))
+        lowest["tail"] = min(lowest["tail"], min(tail1), min(tail2))
     result["start_us"] = max(result.values())
+
+    # Report the node minima over all three runs
+    for node, value in lowest.items():
+        result[f"{node}_min_v"] = value
     return result
 
 

@@ -77,6 +77,13 @@ def make_osc():
                                      [(0.0, 0.5), (stop, 0.5)]])
     write_meta(folder, "osc.meta", {"vdd": 1.8})
 
+    # Make a clock that runs one period and stops, in a 40 us record
+    folder = case("osc_stopped")
+    write_traces(folder, "osc.txt", [clock([2e-6, 3e-6], 0.5, 1.8, 40e-6),
+                                     [(0.0, -3e-6), (40e-6, -3e-6)],
+                                     [(0.0, 0.4), (40e-6, 0.4)]])
+    write_meta(folder, "osc.meta", {"vdd": 1.8})
+
     # Make a record whose period still drifts by 0.02% a cycle
     folder = case("osc_drifting")
     edges = edges_from_periods(0.5e-6, [1e-6 * (1 + 2e-4 * n) for n in range(20)])
@@ -184,22 +191,43 @@ def exponential(t_start, tau, final, stop, steps=4000):
     return trace
 
 
+def dip(at, lowest, stop, rest=1.0):
+    """Level at rest with one 0.2 us wide dip to `lowest` centred on `at`."""
+    return [(0.0, rest), (at - 0.1e-6, rest), (at, lowest), (at + 0.1e-6, rest), (stop, rest)]
+
+
 def make_bias():
     # Settle each case as an exponential with a known 2% time, tau ln 50
     vdd = 1.8
     meta = {"vdd": vdd, "floor": 1e-7, "tramp_fast": 1e-6, "tramp_slow": 100e-6, "t_release": 20e-6}
+    runs = (("bias_ramp1u.txt", 0.5e-6, 40e-6, 2e-6),
+            ("bias_ramp100u.txt", 30e-6, 160e-6, 20e-6),
+            ("bias_release.txt", 20e-6, 60e-6, 25e-6))
+
+    # Put each node's lowest dip in a different run, with the first tail lower in one
+    # case and the second in the other. Columns are PA, PB, TAIL1, TAIL2 for each run.
+    minima = {
+        "bias_release_worst": ((-0.48, -0.21, -0.35, -0.12),
+                               (-0.20, -0.30, -0.42, -0.18),
+                               (-0.31, -0.52, -0.05, -0.27)),
+        "bias_ramp_worst": ((-0.25, -0.38, -0.10, -0.22),
+                            (-0.12, -0.50, -0.08, -0.33),
+                            (-0.44, -0.26, -0.15, -0.19)),
+    }
     for name, release_tau in (("bias_release_worst", 1.5e-6), ("bias_ramp_worst", 0.25e-6)):
         folder = case(name)
-        write_traces(folder, "bias_ramp1u.txt", [exponential(0.5e-6, 0.5e-6, 1.15e-6, 40e-6)])
-        write_traces(folder, "bias_ramp100u.txt", [exponential(30e-6, 1e-6, 1.15e-6, 160e-6)])
-        write_traces(folder, "bias_release.txt", [exponential(20e-6, release_tau, 1.15e-6, 60e-6)])
+        taus = (0.5e-6, 1e-6, release_tau)
+        for (file_name, t_start, stop, at), tau, lows in zip(runs, taus, minima[name]):
+            current = exponential(t_start, tau, 1.15e-6, stop)
+            write_traces(folder, file_name, [current] + [dip(at, low, stop) for low in lows])
         write_meta(folder, "bias.meta", meta)
 
     # Never leave the zero-current state after the release
     folder = case("bias_dead")
     shutil.copy(os.path.join(HERE, "bias_ramp_worst", "bias_ramp1u.txt"), folder)
     shutil.copy(os.path.join(HERE, "bias_ramp_worst", "bias_ramp100u.txt"), folder)
-    write_traces(folder, "bias_release.txt", [[(0.0, 1e-12), (60e-6, 2e-12)]])
+    stop = 60e-6
+    write_traces(folder, "bias_release.txt", [[(0.0, 1e-12), (stop, 2e-12)]] + [dip(25e-6, -0.1, stop)] * 4)
     write_meta(folder, "bias.meta", meta)
 
 

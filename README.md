@@ -1,12 +1,12 @@
 # JARRO
 
-JARRO is a 1.000 MHz twin-capacitor RC relaxation oscillator on SKY130 for 1.62 to 1.98 V and -40 to 85 C. It is the sleep and wake-up clock of a sub-GHz transceiver, and it is trimmed against the 26 MHz crystal whenever that runs.
+JARRO is a 1.000 MHz twin-capacitor RC relaxation oscillator on SKY130 for 1.62 to 1.98 V and -40 to 85 C, with a 32.768 kHz deep-sleep range selected by RANGE. It is the sleep and wake-up clock of a sub-GHz transceiver, and it is trimmed against the 26 MHz crystal whenever that runs.
 
 One unit current I_u feeds both the threshold and the charging current. The latch steers (N_0 + TRIM) units into whichever capacitor is charging while the other is held at ground, and each capacitor is compared with the threshold VTH = N_L I_u R_L. I_u cancels, so each half period is
 
     T/2 = C R_L N_L / (N_0 + TRIM) + t_d
 
-with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle is 50% by symmetry.
+with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle is 50% by symmetry. In the 32 kHz range (RANGE = 1) R_BX in series with R_B lowers I_u by M = 8, R_X above R_L raises the threshold resistance, and three unit capacitors C_X join each ramp, which together slow the oscillator by 30.5 while the supply current falls to about 3.4 uA.
 
 ```
  VDD ─┬──────────────┬───────────────────────────────────────────────┐
@@ -23,34 +23,39 @@ with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle i
 
 ## Results
 
-The figures below come from the run `signoff run signoff/jarro.toml` in the clean-clone CI run of commit 0e30a56 (the circuit of commit 8b45050), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps.
+The figures below come from the run `signoff run signoff/jarro.toml` of commit 57a3845 on eight cores, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps. Rows named with _32k are the 32 kHz range (RANGE = 1), and the others the 1 MHz range.
 
 | row | limit | tt | worst | where | view |
 |---|---|---|---|---|---|
-| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.816 / 1.261 MHz | ss_cold / ff_hot | extracted core |
-| frequency change, 1.62 to 1.98 V (line) | at most 0.6% | 0.17% | 0.24% | ss_cold | extracted core |
-| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.14% | 0.70% | ss_cold | extracted core |
-| start-up after 1.62 V (startup) | at most 20 us | 5.5 us | 6.7 us | ss_cold, 1 us ramp | extracted core |
-| bias settling (bias_startup) | at most 10 us | 4.1 us | 4.9 us | ss_cold | extracted core |
-| duty cycle (duty) | 45 to 55% | 50.01% | 50.03% | ff_hot | extracted core |
-| duty cycle, 20 mismatch samples (duty_mismatch) | 45 to 55% | 49.12 to 51.44% | 51.44% | sample 18 | extracted core |
-| supply current (current) | at most 60 uA | 27.8 uA | | tt only | extracted core |
-| code 0 (trim_min) | at most 0.80 MHz | 0.287 MHz | 0.375 MHz | ff_hot, -40 C | extracted core |
-| code 127 (trim_max) | at least 1.25 MHz | 1.640 MHz | 1.307 MHz | ss_cold, 85 C | extracted core |
+| frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.820 / 1.255 MHz | ss_cold / ff_hot | extracted core |
+| frequency at code 64 (function_32k_tt, function_32k) | 31.13 to 34.41 kHz at tt, 22.94 to 45.88 kHz | 32.77 kHz | 27.16 / 40.70 kHz | ss_cold / ff_hot | extracted core |
+| frequency change, 1.62 to 1.98 V (line, line_32k) | at most 0.6% | 0.18%, 0.023% | 0.25%, 0.064% | ss_cold | extracted core |
+| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.15% | 0.74% | ss_cold | extracted core |
+| start-up after 1.62 V (startup) | at most 20 us | 10.8 us | 11.8 us | ss_cold, 1 us ramp | extracted core |
+| start-up after 1.62 V (startup_32k) | at most 200 us | 77.6 us | 101.8 us | ss_cold, 1 us ramp | extracted core |
+| bias settling (bias_startup) | at most 10 us | 6.9 us | 7.7 us | ss_cold | extracted core |
+| recovery after 20 us dips to 0.3, 0.45, 0.6, 0.9 V (brownout) | at most 20 us | 9.4 us | 10.4 us | ss_cold | extracted core |
+| recovery after the same dips (brownout_32k) | at most 200 us | 86.9 us | 89.0 us | ss_cold | extracted core |
+| RANGE change, both ways (range_switch) | at most 200 us | 56.6 us | 69.1 us | ss_cold | extracted core |
+| duty cycle (duty, duty_32k) | 45 to 55% | 50.02%, 50.01% | 50.03%, 50.02% | ff_hot | extracted core |
+| duty cycle, mismatch samples (duty_mismatch 20, duty_mismatch_32k 10) | 45 to 55% | 49.42 to 51.19%, 49.40 to 51.09% | 51.19%, 51.09% | tt | extracted core |
+| supply current (current, current_32k) | at most 60 uA, at most 5 uA | 27.5 uA, 3.35 uA | | tt only | extracted core |
+| code 0 (trim_min, trim_32k_min) | at most 0.80 MHz, at most 26.21 kHz | 0.287 MHz, 9.24 kHz | 0.373 MHz, 11.87 kHz | ff_hot, -40 C | extracted core |
+| code 127 (trim_max, trim_32k_max) | at least 1.25 MHz, at least 40.96 kHz | 1.736 MHz, 57.48 kHz | 1.313 MHz, 43.91 kHz | ss_cold, 85 C | extracted core |
 | mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold | extracted core |
-| drift, -40 to 85 C (stretch) | at most 1.5% | 5.92% | 6.15% (missed) | ff_hot | extracted core |
-| comparator delay (stretch) | at most 5 ns | 28.3 ns | 39.2 ns (missed) | ss_cold, code 0 | extracted core |
-| model against circuit at codes 0, 64, 127 (model_agreement) | at most 1% | 0.11% | 0.19% | ff_hot, code 127 | model and extracted core |
-| error after calibration (calibration) | at most 1% | 0.54% | 0.65% | ff_hot, 85 C | model |
+| drift, -40 to 85 C (drift, drift_32k, stretch) | at most 1.5% | 5.91%, 5.84% | 6.14%, 6.01% (missed) | ff_hot | extracted core |
+| comparator delay (stretch) | at most 5 ns | 28.5 ns | 39.3 ns (missed) | ss_cold, code 0 | extracted core |
+| model against circuit at codes 0, 64, 127 (model_agreement) | at most 1% | 0.11% | 0.18% | ff_hot | model and extracted core |
+| error after calibration (calibration) | at most 1% | 0.56% | 0.69% | ff_hot, -40 C | model |
 | logic bench failures, unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | no corner | RTL in Icarus |
 | setup and hold slack, 5% derate (flow_setup, flow_hold) | at least 0 | | 4.28 ns, 0.16 ns | slow and fast | routed logic |
 | routing, antenna and unrouted-net violations (flow_violations) | 0 | 0 | | | routed logic |
 
-The threshold is 0.499 V at tt, 0.395 V at ss_cold and 0.597 V at ff_hot (vth_v of the osc bench). The rows marked missed are stretch rows, which gate nothing. The model, calibration and logic rows come from one `signoff run signoff/jarro.toml` on this release, whose table is `doc/signoff-table.md`, and the transistor rows of that run agree with the figures above. The datasheet (`doc/datasheet.md`) gives every row at every corner, the trim procedure, the model and the jitter estimate.
+The threshold is 0.493 V at tt, 0.391 V at ss_cold and 0.589 V at ff_hot in the 1 MHz range, and 0.472, 0.367 and 0.567 V in the 32 kHz range (vth_v of the osc bench, the 32 kHz ones from `signoff sim` at commit 57a3845). The rows marked missed are stretch rows, which gate nothing. The 32 kHz range of the model and the calibration logic (rows model_agreement_32k and calibration_32k) is not built yet and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every 1 MHz row at every corner, the trim procedure, the model and the jitter estimate, and does not cover the 32 kHz range yet.
 
-The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%.
+The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%. `tests/test_extract.py` compares the merged netlist net by net with a device-a-unit extraction (largest difference 0.65%).
 
-Beyond sign-off, `make crossings` runs each block's shortest bench at five crossings of the ranges (`doc/crossings.txt`), where every binding row is met and line reads at most 0.30% (ss 1.62 V, -40 C, resistors and capacitors low). `make mismatch` runs 20 fixed-seed mismatch samples (`doc/mismatch.txt`): the frequency at code 64 spreads from 0.985 to 1.023 MHz at tt (sigma 1.3%), code 127 reads at least 1.290 MHz at ss_cold, 85 C and code 0 at most 0.385 MHz at ff_hot, -40 C, so the trim range covers mismatch. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
+Beyond sign-off, `make crossings` runs each block's shortest bench, the 32 kHz rows' shortest benches and the brownout bench at five crossings of the ranges, `make mismatch` runs fixed-seed mismatch samples of the frequency and the trim ends in both ranges, and `make brownout-sweep` sweeps deeper and longer dips. Their records (`doc/crossings.txt`, `doc/mismatch.txt`, `doc/brownout-sweep.txt`) each name the commit of the circuit they ran on. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
 
 ## Drawn core
 
@@ -73,6 +78,7 @@ These targets run outside CI and record their results, failures too:
 |---|---|
 | `make crossings` | `doc/crossings.txt` |
 | `make mismatch` | `doc/mismatch.txt` |
+| `make brownout-sweep` | `doc/brownout-sweep.txt` |
 | `make line-breakdown` | `doc/line-breakdown.txt` |
 | `make bench-times` | `doc/bench-times.txt`, the CPU time of each sign-off bench |
 | `make review-runs` | `doc/review-runs.txt`, the runs that the design review asks for beyond sign-off |
@@ -96,7 +102,7 @@ These targets run outside CI and record their results, failures too:
 | `tools/` | the measurements that turn each bench's waveforms into figures, and the scripts of the sweeps |
 | `tests/` | tests of the measurements on synthetic waveforms in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the configurations of the crossings and mismatch sweeps, outside sign-off |
+| `sweeps/` | the configurations of the crossings, mismatch and brownout sweeps, outside sign-off |
 | `doc/` | the datasheet, design notes, the design review table and the records of the sweeps |
 
 ## Ports
@@ -105,6 +111,7 @@ These targets run outside CI and record their results, failures too:
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | TRIM[6:0] | input | trim code, mid code 64; a higher code raises the frequency |
+| RANGE | input | 0: 1 MHz range, 1: 32.768 kHz deep-sleep range; RANGEB comes from a kit inverter inside |
 | CLK | output | oscillator clock, from the latch through a kit buffer (drives a flip-flop clock pin and 50 fF) |
 
 The calibration logic's ports, the trim procedure and the model's parameter file are described in `doc/datasheet.md`.

@@ -18,7 +18,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Slow release at ss 1.62 V, 85 C.** At the crossing ss_hot_low (ss, 1.62 V, 85 C, resistors and capacitors high) the bias bench read 10.58 us after release against 10 us, and 7.8 us at ss_cold, where it read 6.6 us before the drawn core. While the kick pulls VBP down by about 1 V, MN2's gate-drain capacitance drags VGN to -0.08 V, so MN2 and MNC are still off when SENSE ends the kick. VBP drifts back up, VBPC overshoots, and the current restarts from about half its final value with the loop's 1.9 us time constant. A resistor between the core and the VBP port made it worse (14 to 17 us), because the array still sees the core's output resistance. Removing MCP gave 9.8 us and would cost ripple rejection. Changing the VBPC branch did nothing, and resizing the kick (MNK, MPX) only moved the corners between undershoot and overshoot. A larger diode on its own (256:64) cut the time constant to 1.1 us but started more slowly, because VGN had further to recover. MPKG (W = 0.42, L = 1, gate on SENSE) now holds VGN at 0.7 to 0.8 V during the kick, so MN2 and MNC conduct as soon as it ends. With VGN no longer charged through MPB, the pair is 192:16 (MN1 one unit, MN2 114 fingers, R_B half a segment), which keeps I_u and K = 9.5 and brings the time constant to 1.2 us at tt. The bias draws about 4.15 uA instead of 3.86 uA. Without MPKG the 192:16 pair did not start within 40 us at ss_cold. The figures after the fix are in the crossings record and the sign-off run.
 
-**Negative internal nodes during the kick.** When the kick pulls VBP down, the channel charge of the L = 20 units pulls their cascode nodes below ground in simulation: PB reaches -3.4 to -3.9 V and HD in the drawn array about -1.5 V for a few hundred nanoseconds, which puts up to 4.7 V across MPB's gate and drain. The kit's models partition channel charge quasi-statically, which overstates how much of it a floating drain supplies on a long device, so the figure may be an artifact. It has not been examined further and stays open in the pending list.
+**Negative internal nodes during the kick.** When the kick pulls VBP down, the channel charge of the L = 20 units pulls their cascode nodes below ground in simulation: PB reached -3.4 to -3.9 V and PA -3.2 V, and HD in the drawn array about -1.5 V, for a few hundred nanoseconds, which put up to 4.7 V across MPB's gate and drain. The kit's pfet model puts 40% of the channel charge on the drain in saturation, and PA and PB touch only gates and p+ diffusion in a well at VDD, so nothing in the schematic stops them. A real device would dip by a few tenths of a volt through its overlap capacitance. An n+ junction to VSS now clamps PA and PB (MDA, MDB, each a 1/0.5 nfet with gate and drain on VSS and its source on the node). On copies of the sign-off brownout deck at ss_cold they stay above -0.57 V through the kick after a 0.3 V dip. The kit's diode models (diode_pw2nd_05v5 on PA and PB, the deep n-well diode on TAIL) stopped those transients with "timestep too small" as the kick began, even with PB at only -0.1 V, so the clamps are transistor junctions. HD in the drawn array is a drain node between two devices of the same group and is not clamped, because the array is drawn and its own junctions are extracted. The cause is written here, so the item has left the pending list.
+
+**Reference stuck after a supply dip.** After a 20 us dip to 0.3 V at ss_cold the oscillator ran 10 to 27 times slow for the whole 40 us window, and a dip to 0.45 V never recovered. On return of the supply, VBP and VBPC rise with VDD through their capacitors to VDD, while VGN keeps most of its charge. MN2 then pulls VBP down to its running value within about 30 us, but VBPC, whose branch has one NMOS unit against about 3 pF, stays near 0.95 V, above VBP. The cascodes then carry almost nothing while VBP reads as if the full current flowed. SENSE was a copy of VBP with no cascode, so it stayed high and the kick never fired. The leg now senses the current through a cascode (MPXC), holds SENSE on a 0.2 pF gate capacitor (MCS) so that SENSE stays a junction above the dipped supply when the supply returns, and compares the cascoded copy (4 units) with an uncascoded one (MPY, 2 units, mirrored by MNY1 and MNY2), which catches a choked cascode with VBP at any level. START comes from a stronger LVT inverter (MPU), and MNS is weaker, because at W = 5, L = 1 the charge left on VGN held START at 0.3 V. MNX, the weak pull-down gated by VBPC, is gone: in the 32 kHz range at ff_hot VBPC sits 0.6 V above VGN while running, so MNX sank 12 nA against the 14 nA of MPXC, held SENSE at 1.76 V and let MPU leak about 1 uA, and the supply current rose from 5.1 to 17.3 uA. Three other fixes were tried first and left out: a stronger MNX (L = 4) recovered a 0.3 V dip in 12 us but not a 0.45 V one, an LVT pull-down from SENSE to VBP gated by VBPC was too weak at ss_cold, and a capacitor from VBPC to VSS in place of the one to VDD kept the cascodes open but left the start-up to the loop's own slow growth (29 to 37 us). With the fix, the brownout rows are met at every corner (see the sign-off run). The bias bench settles in 7.7 us at ss_cold instead of 4.9 us, because the kick now lasts until the cascoded current charges the sense capacitor. An intermediate version without the uncascoded copy (MPY) never started after a 100 us ramp at ss_cold once the sense capacitor was under 0.1 pF, because a kick at 0.9 V of supply ended before the supply was up and left the same choked cascode behind.
+
+**Simulation stopped in the kick by the well diode.** G7 asked for the input pair's well junction in the schematic. The sign-off models have no n-well diode, and the deep n-well diode that stood in for it stopped the transient (time step too small at TAIL) in the brownout kick at tt. The well junction is now the n+ source junction of a 1/0.5 nfet (MWELL, 4 um² and 8 um of junction, about the zero-bias capacitance of a 6 x 6 um well), which conducts at about the same forward voltage and clamps TAIL the same way.
 
 ## Mirror and caps
 
@@ -58,6 +62,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **A reference that never starts gave no figure.** The bias measurement stopped with an error when the current never left zero, so the planted start-up fault produced no failing value. The figure is now the record's length after t_ref, which is the least the real start-up time can be and fails the 10 us limit.
 
+**A clock that stopped gave no frequency.** The planted fault that drives the C_X hold switches from RANGE stops the oscillator in the 32 kHz range, and the osc measurement stopped with an error (no periods), which signoff counts as a row not measured rather than missed, so the fault was not caught. A clock with fewer than three rising edges now reads as one period as long as the record, the highest frequency the record allows, and the fault's run reads 1.26 kHz against at least 31.13 kHz.
+
 **SUM's capacitance drops out of line.** Setting the junction areas of the cascode drains on SUM and the trim nodes to zero moved 0.028% of the line figure from the slope term into the starting step and left line at 0.176% against 0.172%, because SUM passes its charge on to the fresh ramp. The mirror ratio I_C / I_TH moves by at most 0.004% over the supply, so the mirror is not a line contributor worth drawing differently.
 
 ## Drawn core
@@ -74,9 +80,27 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **Brackets in port names.** TRIM[6] is command substitution in Tcl, so the port names are quoted in braces.
 
-**Extraction with no subcircuit.** Magic wrote no .subckt line until `ext2spice subcircuit top on`, and `cthresh 0` wrote capacitors of zero value, so the threshold is 0.01 fF. Magic warns once for each of the 160 dummies, whose source and drain are one net, and the order of the capacitors in the netlist changes from run to run while their values do not.
+**Extraction with no subcircuit.** Magic wrote no .subckt line until `ext2spice subcircuit top on`, and `cthresh 0` wrote capacitors of zero value, so the threshold is small but not zero (0.001 fF, see Extraction checks). Magic warns once for each of the 160 dummies, whose source and drain are one net, and the order of the capacitors in the netlist changes from run to run while their values do not.
 
 **Mirror row held by undrawn blocks.** The first configuration of the drawn core reused the whole-circuit mirror bench, which needs the bias and the ladder, and signoff fails a row of kind analog whose bench holds a block with no layout. The block bench `benches/mirror_block.sp` feeds the mirror from a bench reference current into the same diode stacks as the bias and loads ITH with a kit resistor of the ladder's size. It sweeps the ramp to 0.65 V, above VTH + 50 mV at every corner.
+
+## 32 kHz range
+
+**Drawable resistors moved the 1 MHz centre.** Magic's generator draws res_high_po only at W = 0.35, 0.69, 1.41, 2.85 and 5.73 um, and the ladder and R_B were W = 1. R_L is now ten equal segments of W = 0.69, L = 90.05 (with a dummy at each end) and R_B two such segments in parallel, and code 64 gives 1.0001 MHz at tt again.
+
+**Range switches out of the current path.** R_X (ten W = 0.35, L = 300.6 segments) sits above R_L, and ITH and the VTH sense are each steered to the top of R_L or of R_X by a switch, so no switch carries the ladder's current or adds its resistance to the threshold. R_BX (7 R_B, two W = 0.35 bars) in series with R_B lowers I_u by M = 8 and is shorted by a 4/0.15 switch in the 1 MHz range, about 0.5% of R_B. C_X is three of C's own unit capacitors on each ramp, joined through a 2/0.5 switch in the 32 kHz range and held at VSS through a 1/0.5 switch in the 1 MHz range, so that an open C_X cannot float up and kick the ramp. R_X was set by simulation to give 32.768 kHz at code 64 at tt.
+
+**Time step in the 32 kHz range.** Every time in a deck is scaled from the range (30.5 times longer in the 32 kHz range). A 610 ns maximum step spread the periods by 2%. At 200 ns an osc run spread them by 0.001%, but in the brownout bench at tt four periods in a row came 1% short 1.4 ms into the record with no event on the supply, and at 100 ns they did not. The 32 kHz range steps at 100 ns.
+
+**Parameters set before the harness were lost.** The last definition of an ngspice parameter wins, with or without signoff's start-up file. The range-switch deck set its RANGE edges before including the harness, whose own values are 1 s and 2 s, so the run simulated two seconds of 1 MHz clock and never finished at ss_cold. Each deck now sets its parameters after the harness, and the range-switch deck stops with an error if the harness's edge time survives.
+
+## Extraction checks
+
+**A merged netlist that lost coupling passed.** At cthresh = 0.01 fF the merged extraction dropped about 2% of the coupling on RAMP1 and RAMP2, and nothing compared it with a device-a-unit extraction. The threshold is now 0.001 fF, the extraction fails unless every merged group gets its mult and the units add up, and `tests/test_extract.py` compares the merged netlist net by net with signoff's own device-a-unit extraction within 1%. The largest difference is 0.65% (2417.6 fF in all). Note that `signoff extract` returns the project's own netlist when the configuration names it as `extracted`, so the test runs signoff from a configuration of its own without that key.
+
+**Placement check and the planted LVS fault.** The layout script now stops when a group's centroid is off the array's centre or the outer rows differ. The earlier planted LVS fault moved one unit of bit 6 onto bit 5 and broke the symmetry, so the script stopped before LVS could catch it. The planted fault now moves a symmetric quad, which passes the placement check and fails LVS.
+
+**Magic's exit status.** The make rules do not rely on Magic's exit status. Each script fails by not writing its output, and the rule checks for that output.
 
 ## Crossings and mismatch
 
