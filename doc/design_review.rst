@@ -300,7 +300,9 @@ built yet. They stand open in ``signoff/pending`` under the key logic_32k.
      - minor
      - The budget is t_d(ss, 85 C, code 127) - 0.76 t_d(tt, code 64) at most 0.6 us in the
        32 kHz range. The row it protects, trim_32k_max, is the test.
-     - @TRIM32_F5@
+     - signoff run (commit 57a3845): trim_32k_max reads 43.91 kHz at ss_cold, 85 C against
+       at least 40.96 kHz. The delay terms themselves were not measured, because the
+       comparator bench has no 32 kHz time scale.
 
 Review of the first release
 ---------------------------
@@ -338,7 +340,8 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
      - serious for drawing
      - Every res_high_po is at a drawn width (R_L and R_B W = 0.69, R_X and R_BX W =
        0.35), and the 1 MHz range is centred again at code 64.
-     - @G2_RUN@
+     - The netlists hold res_high_po only at W = 0.69 and 0.35. signoff run (commit
+       57a3845): function_tt 1.0001 MHz and function_32k_tt 32.77 kHz at tt.
    * - G3
      - At ss_cold the kick drove PB to -3.72 V and PA to -3.19 V, and the drawn array's HD
        to -1.6 V at ff_hot, through the kit pfet's drain charge partition.
@@ -348,7 +351,10 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
        node inside the drawn array, where the extracted junctions stand, and is not
        clamped. The cause is in the design notes, and the pending item
        bias_kick_overstress has left.
-     - @G3_RUN@
+     - The bias bench prints the lowest voltage of PA, PB and TAIL over its three runs.
+       ``signoff sim signoff/jarro.toml bias`` at commit 208dde2: PA -0.51, -0.58 and
+       -0.33 V, PB -0.45, -0.50 and -0.40 V at tt, ss_cold and ff_hot, and bias_startup
+       7.7 us at ss_cold against 10 us.
    * - G4
      - Swapping one H and one F unit in the top row moved FD's centroid by a third of a
        pitch, and LVS and pex passed.
@@ -376,7 +382,9 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
      - The well's junction to the substrate is in the schematic, as the n+ junction of a
        1/0.5 nfet of about the same zero-bias capacitance, because the kit's deep n-well
        diode stopped the transient in the kick.
-     - @G7_RUN@
+     - The same bias run: TAIL at least -0.50, -0.53 and -0.44 V at tt, ss_cold and
+       ff_hot. signoff run (commit 57a3845): startup and startup_32k met at every corner
+       (11.8 and 101.8 us at worst).
    * - G8
      - The datasheet says 7.3 ms for a search (7.24 ms), "beyond code 127" for a
        range_error that an exact hit at code 127 also gives, and lets a late load replace a
@@ -393,4 +401,7 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
        0.2 pF capacitor so that the node stays where the dip left it, and compares the
        cascoded copy with an uncascoded one, which catches a choked cascode. The design
        notes give the cause and the versions tried.
-     - @G9_RUN@
+     - signoff run (commit 57a3845): brownout 9.4, 10.4 and 8.4 us and brownout_32k
+       86.9, 89.0 and 74.9 us at tt, ss_cold and ff_hot, every dip recovered.
+       ``make brownout-sweep`` (outside CI) sweeps other depths, lengths and the
+       crossings into doc/brownout-sweep.txt; @SWEEP@

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Crossings sweep
 set -uo pipefail
+source "$(dirname "$0")/sweep_runs.sh"
 
 CONFIG=${CONFIG:-sweeps/crossings.toml}
 RUNS=${RUNS:-build/signoff-cross}
@@ -12,21 +13,8 @@ DRY_RUN=${DRY_RUN:-0}
 # Read the crossings and note the circuit
 corners=$(python3 tools/sweeps.py corners "$CONFIG") || exit 1
 if [ "$DRY_RUN" != 1 ]; then
-  rm -rf "$RUNS"
-  mkdir -p "$RUNS"
-  python3 tools/sweeps.py state "$CONFIG" "$RUNS/state.json" || exit 1
+  note_circuit "$CONFIG" "$RUNS" || exit 1
 fi
-
-# Run signoff sim in a folder of its own, keeping its command line, output and exit status
-run() {
-  local folder=$1
-  shift
-  mkdir -p "$folder"
-  echo "$*" > "$folder/command"
-  "$@" > "$folder/log" 2>&1
-  echo $? > "$folder/rc"
-  echo "done $(basename "$folder") (exit $(cat "$folder/rc"))"
-}
 
 # Run each crossing, at most SLOTS runs of one core each at a time
 folders=()
