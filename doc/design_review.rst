@@ -293,7 +293,10 @@ built yet. They stand open in ``signoff/pending`` under the key logic_32k.
      - minor
      - One new measurement replaces both: ``make bench-times`` for the benches and
        ``/usr/bin/time`` around a clean-clone ``.ci/run`` for the whole.
-     - @CPU_F4@
+     - ``make bench-times`` at commit 208dde2 (doc/bench-times.txt, one core a bench, at most
+       four at once on eight cores) gave 96.3 CPU-minutes for the benches, and the
+       clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes and 25.2 minutes on eight cores (it failed trim_32k_min and trim_32k_max, which led to the 20 ns step of the 32 kHz range). The design notes and the pending
+       list give these figures alone.
    * - F5
      - The 32 kHz delay budget (t_d at most 2% of T/2) was neither reachable (about 266 ns
        at code 127, tt) nor the one that trim_32k_max needs.
@@ -404,4 +407,4 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
      - signoff run (commit 57a3845): brownout 9.4, 10.4 and 8.4 us and brownout_32k
        86.9, 89.0 and 74.9 us at tt, ss_cold and ff_hot, every dip recovered.
        ``make brownout-sweep`` (outside CI) sweeps other depths, lengths and the
-       crossings into doc/brownout-sweep.txt; @SWEEP@
+       crossings into doc/brownout-sweep.txt; the sweep has not been run on this circuit yet.
