@@ -2,10 +2,10 @@
 
 * range and its time scale, 30.5 being 1 MHz over 32.768 kHz. The last definition
 * of a parameter wins in ngspice, so a deck sets its own values after this file, and
-* signoff repeats an at = {...} value at the deck's end. Both ranges step at 20 ns,
-* because at 50 to 200 ns the 32 kHz range had single periods 0.45% short at code 0.
+* signoff repeats an at = {...} value at the deck's end. The 32 kHz range steps at
+* 50 ns, where single periods at code 0 spread by 0.025% (0.056% at 100 ns).
 .param range=0 t_up=1 t_down=2
-.param tscale={range > 0.5 ? 30.5 : 1} tstep=20n
+.param tscale={range > 0.5 ? 30.5 : 1} tstep={range > 0.5 ? 50n : 20n}
 .csparam tmul = {tscale}
 .csparam step = {tstep}
 
@@ -28,9 +28,13 @@ rcode2 code2 trim2 1k
 rcode1 code1 trim1 1k
 rcode0 code0 trim0 1k
 
-* range select through 1 kOhm, following the supply; a deck that toggles it sets t_up and t_down
-vrangectl rangectl 0 pwl(0 {range} {t_up} {range} {t_up+1n} {1-range} {t_down} {1-range} {t_down+1n} {range})
-erange rangeset 0 vol='v(vsup)*v(rangectl)'
+* range select through 1 kOhm: range times the supply, so that RANGE = 1 follows a
+* dip, plus a step of 1 ns edges between t_up and t_down that moves it to the
+* other level at the nominal supply (a deck that toggles it sets t_up and t_down,
+* and keeps its supply steady). Both sources are linear, because the product of
+* the two in one behavioural source took 36 Newton iterations a time point against 3.
+vrangectl rangectl 0 pwl(0 0 {t_up} 0 {t_up+1n} {(1-2*range)*vdd} {t_down} {(1-2*range)*vdd} {t_down+1n} 0)
+erange rangeset rangectl vsup 0 {range}
 rrange rangeset rangein 1k
 
 xdut vdd 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rangein clk jarro

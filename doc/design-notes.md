@@ -90,7 +90,7 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **Range switches out of the current path.** R_X (ten W = 0.35, L = 300.6 segments) sits above R_L, and ITH and the VTH sense are each steered to the top of R_L or of R_X by a switch, so no switch carries the ladder's current or adds its resistance to the threshold. R_BX (7 R_B, two W = 0.35 bars) in series with R_B lowers I_u by M = 8 and is shorted by a 4/0.15 switch in the 1 MHz range, about 0.5% of R_B. C_X is three of C's own unit capacitors on each ramp, joined through a 2/0.5 switch in the 32 kHz range and held at VSS through a 1/0.5 switch in the 1 MHz range, so that an open C_X cannot float up and kick the ramp. R_X was set by simulation to give 32.768 kHz at code 64 at tt.
 
-**Time step in the 32 kHz range.** Every time in a deck is scaled from the range (30.5 times longer in the 32 kHz range), and the step was first scaled too. A 610 ns maximum step spread the periods by 2%. At 200 ns an osc run spread them by 0.001%, but in the brownout bench at tt four periods in a row came 1% short 1.4 ms into the record with no event on the supply. At 100 ns the clean-clone CI run of commit 4ae7691 failed trim_32k_min and trim_32k_max, because at tt, -40 C, code 0 two of the 108.25 us periods came 0.49 us short and failed the settling check, and the sign-off run of commit 57a3845 had one such period in the middle of its record. On a copy of that deck the short periods stayed at 50 ns and were gone at 20 ns (periods within 0.0004 us), at three times the CPU time of 100 ns. Both ranges now step at 20 ns.
+**Time step in the 32 kHz range.** Every time in a deck is scaled from the range (30.5 times longer in the 32 kHz range), and the step was first scaled too. A 610 ns maximum step spread the periods by 2%. At 200 ns an osc run spread them by 0.001%, but in the brownout bench at tt four periods in a row came 1% short 1.4 ms into the record with no event on the supply. At 100 ns the clean-clone CI run of commit 4ae7691 failed trim_32k_min and trim_32k_max, because at tt, -40 C, code 0 two of the 108.25 us periods came 0.49 us short and failed the settling check, and the sign-off run of commit 57a3845 had one such period in the middle of its record. On a copy of that deck the short periods stayed at 50 ns and were gone at 20 ns (periods within 0.0004 us), at three times the CPU time of 100 ns. Both ranges now step at 20 ns. After the range source below became linear, copies of the trim deck at tt, -40 C, code 0 in the 32 kHz range spread their 17 periods of 108.24 us by 0.0003% at 20 ns, 0.025% at 50 ns and 0.056% at 100 ns, with no short period, and gave 9.2381, 9.2383 and 9.2388 kHz. A brownout run at tt in that range (`signoff sim signoff/jarro.toml brownout --corner tt --at range=1`) had no period off by more than 0.13% away from the dips at 50 ns, and read 86.91 us, as at 100 ns before. The 32 kHz range now steps at 50 ns, which took two thirds of the CPU time of 20 ns on the trim deck.
 
 **Parameters set before the harness were lost.** The last definition of an ngspice parameter wins, with or without signoff's start-up file. The range-switch deck set its RANGE edges before including the harness, whose own values are 1 s and 2 s, so the run simulated two seconds of 1 MHz clock and never finished at ss_cold. Each deck now sets its parameters after the harness, and the range-switch deck stops with an error if the harness's edge time survives.
 
@@ -143,6 +143,8 @@ With the first two fixes the CI run took 85.6 CPU-minutes (16 minutes on eight c
 **Where the time went, and the ripple bench's settling.** The file times of that CI run give each ngspice run's length, with four at once on eight cores: the ripple bench took 43 of the 84 CPU-minutes (14.7, 15.9 and 12.5 minutes at tt, ss_cold and ff_hot), the 23 osc runs 10.8, start-up 8.2, trim 6.2, line 5.0, comparator 4.2, drift 3.9, bias 0.9 and mirror 0.3. One period of the oscillator costs about 450 time points at tt, about 100 of them steps under 0.1 ns in the 13 ns around each clock edge, where the latch, the clock buffer and the flip-flop load switch. On a copy of the ripple deck's clean part at tt (20 us), Gear integration took 27% more CPU time and trtol = 20 spread the periods by 0.83%, so neither is used. The ripple bench, though, settled each of its eight phases for 13 clean periods, so that each phase showed its own settling, and those starts are identical up to the ripple. One clean run of 14 periods now shows the settling, and each phase starts its ripple four periods in, after the third rising edge, from which the clean run is settled. The measurement fails if a phase's ripple starts before that edge. With the change the ripple row reads 0.139%, 0.709% and 0.188% at tt, ss_cold and ff_hot against 0.150%, 0.713% and 0.196% before, because each phase meets the ripple at a slightly different point of its period, and the review run with no ripple reads 0.012% against 0.005%, the settling that is left four periods in. `make bench-times` (`doc/bench-times.txt`, at most four benches at once on eight cores, with one review run beside them) then gave 68.2 CPU-minutes for the benches: ripple 31.3, osc 11.6 (23 runs), start-up 7.3, trim 5.1, line 4.0, comparator 4.0, drift 3.5, bias 0.9 and mirror 0.4. Its longest single run is the ripple bench at ss_cold, 13.5 minutes. The clean-clone CI run of commit 0e30a56 took 74.6 CPU-minutes and 19.0 minutes on eight cores, and there the ripple row read 0.141%, 0.703% and 0.188%. That differs from the bench-times run by up to 0.006% on the same deck. The extraction writes its capacitors in another order from run to run, which may account for it, but this was not examined.
 
 **The 32 kHz range and the CPU budget.** `make bench-times` at commit 208dde2 (`doc/bench-times.txt`, one core a bench, at most four benches at once on eight cores) gave 96.3 CPU-minutes for the benches: comparator 30.9, ripple 17.8, osc 9.8 (36 runs, 13 of them in the 32 kHz range), brownout 8.2, startup 6.3, trim 6.2, line 4.3, drift 3.7, range_switch 2.5, model 2.0, calibrate 1.6, flow 1.5, mirror 0.6, bias 0.5 and logic 0.4. Note that an ngspice run of a start-up experiment, left running by mistake, held one more core for most of that measurement. The comparator bench took 4.0 CPU-minutes in the earlier measurement and 10 to 12 minutes a corner now, each of its code-64 runs about 50 s for 9 us at its 1 ns step (11,600 time points). The same code-64 run took 50 s with the well junction replaced by the old 5 fF capacitor and 46 s on the netlists of commit 7e05f24, from before the new start-up leg, so neither change is the cause, and the cause was not found. The ripple bench took 17.8 CPU-minutes against 31.3 before. The clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes of user and system time and 25.2 minutes on eight cores, over the budget of 90, before the 32 kHz range went to a 20 ns step, which costs about three times as much in that range. The comparator bench is the place to look first.
+
+**A behavioural range source slowed every run.** The harness drove RANGE from one behavioural source, the product of the supply and a step (`vol='v(vsup)*v(rangectl)'`), so that RANGE = 1 follows a supply dip. With it in the circuit the comparator bench's code-127 run took 36 Newton iterations a time point and 96 s for 2 us at tt, and without it 3.1 iterations and 2.0 s, on the same netlists. The source is now the sum of two linear ones, range times the supply plus a step between t_up and t_down that takes RANGE to the other level at the nominal supply. A range_switch deck keeps its supply steady, so the two forms agree there (range_switch at tt read 56.56 us, as before). The comparator bench at tt then took 42 s against 10.7 minutes, with the same 28.50 ns. Removing the well junction, the clamps, the sense capacitor and the choke detector one at a time had changed nothing, and the netlists of commit db01304, from before the range source, ran the same deck in 2.1 s.
 
 ## Figures
 
