@@ -2,10 +2,10 @@
 
 * range and its time scale, 30.5 being 1 MHz over 32.768 kHz. The last definition
 * of a parameter wins in ngspice, so a deck sets its own values after this file, and
-* signoff repeats an at = {...} value at the deck's end. The 32 kHz range steps at
-* 50 ns, where single periods at code 0 spread by 0.025% (0.056% at 100 ns).
+* signoff repeats an at = {...} value at the deck's end. Both ranges step at 20 ns,
+* because at 50 to 200 ns single periods of the 32 kHz range at code 0 came 0.45% short.
 .param range=0 t_up=1 t_down=2
-.param tscale={range > 0.5 ? 30.5 : 1} tstep={range > 0.5 ? 50n : 20n}
+.param tscale={range > 0.5 ? 30.5 : 1} tstep=20n
 .csparam tmul = {tscale}
 .csparam step = {tstep}
 

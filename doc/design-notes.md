@@ -90,7 +90,7 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **Range switches out of the current path.** R_X (ten W = 0.35, L = 300.6 segments) sits above R_L, and ITH and the VTH sense are each steered to the top of R_L or of R_X by a switch, so no switch carries the ladder's current or adds its resistance to the threshold. R_BX (7 R_B, two W = 0.35 bars) in series with R_B lowers I_u by M = 8 and is shorted by a 4/0.15 switch in the 1 MHz range, about 0.5% of R_B. C_X is three of C's own unit capacitors on each ramp, joined through a 2/0.5 switch in the 32 kHz range and held at VSS through a 1/0.5 switch in the 1 MHz range, so that an open C_X cannot float up and kick the ramp. R_X was set by simulation to give 32.768 kHz at code 64 at tt.
 
-**Time step in the 32 kHz range.** Every time in a deck is scaled from the range (30.5 times longer in the 32 kHz range), and the step was first scaled too. A 610 ns maximum step spread the periods by 2%. At 200 ns an osc run spread them by 0.001%, but in the brownout bench at tt four periods in a row came 1% short 1.4 ms into the record with no event on the supply. At 100 ns the clean-clone CI run of commit 4ae7691 failed trim_32k_min and trim_32k_max, because at tt, -40 C, code 0 two of the 108.25 us periods came 0.49 us short and failed the settling check, and the sign-off run of commit 57a3845 had one such period in the middle of its record. On a copy of that deck the short periods stayed at 50 ns and were gone at 20 ns (periods within 0.0004 us), at three times the CPU time of 100 ns. Both ranges now step at 20 ns. After the range source below became linear, copies of the trim deck at tt, -40 C, code 0 in the 32 kHz range spread their 17 periods of 108.24 us by 0.0003% at 20 ns, 0.025% at 50 ns and 0.056% at 100 ns, with no short period, and gave 9.2381, 9.2383 and 9.2388 kHz. A brownout run at tt in that range (`signoff sim signoff/jarro.toml brownout --corner tt --at range=1`) had no period off by more than 0.13% away from the dips at 50 ns, and read 86.91 us, as at 100 ns before. The 32 kHz range now steps at 50 ns, which took two thirds of the CPU time of 20 ns on the trim deck.
+**Time step in the 32 kHz range.** Every time in a deck is scaled from the range (30.5 times longer in the 32 kHz range), and the step was first scaled too. A 610 ns maximum step spread the periods by 2%. At 200 ns an osc run spread them by 0.001%, but in the brownout bench at tt four periods in a row came 1% short 1.4 ms into the record with no event on the supply. At 100 ns the clean-clone CI run of commit 4ae7691 failed trim_32k_min and trim_32k_max, because at tt, -40 C, code 0 two of the 108.25 us periods came 0.49 us short and failed the settling check, and the sign-off run of commit 57a3845 had one such period in the middle of its record. On a copy of that deck the short periods stayed at 50 ns and were gone at 20 ns (periods within 0.0004 us), at three times the CPU time of 100 ns. Both ranges now step at 20 ns. After the range source below became linear, a copy of the trim deck at tt, -40 C, code 0 in the 32 kHz range spread its 17 periods of 108.24 us by 0.0003% at 20 ns, 0.025% at 50 ns and 0.056% at 100 ns, with no short period, and a brownout run at tt in that range had no period off by more than 0.13% away from the dips at 50 ns. The clean-clone CI run of commit 016a6b4, with the 32 kHz range at 50 ns, then failed trim_32k_min and trim_32k_max at that same corner again: two of its 19 periods came 0.48 us short (107.77 us), and the settling check read 0.075%. A copy of that deck with more nodes saved and one thread ran without the short periods, so they come and go with small changes of the time steps. The cause was not found. The 32 kHz range went back to 20 ns, where no run has shown them.
 
 **Parameters set before the harness were lost.** The last definition of an ngspice parameter wins, with or without signoff's start-up file. The range-switch deck set its RANGE edges before including the harness, whose own values are 1 s and 2 s, so the run simulated two seconds of 1 MHz clock and never finished at ss_cold. Each deck now sets its parameters after the harness, and the range-switch deck stops with an error if the harness's edge time survives.
 
