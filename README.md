@@ -70,7 +70,7 @@ You need the tools of this machine: ngspice, xschem, Magic, Icarus Verilog, Yosy
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. A behavioural source in the bench harness had slowed every run (the comparator bench about 15 times); with it made linear and the 32 kHz range at 50 ns, the clean-clone CI run of commit 016a6b4 took 32.7 minutes and 104.2 CPU-minutes and failed two 32 kHz trim rows on short periods, so that range steps at 20 ns again. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
 
 These targets run outside CI and record their results, failures too:
 
