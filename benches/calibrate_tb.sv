@@ -25,7 +25,7 @@ module calibrate_tb;
   real first_edge_ns;
   real last_edge_ns;
 
-  jarro_model oscillator (.VDD(supply), .VSS(ground), .TRIM(trim), .CLK(osc));
+  jarro_model oscillator (.VDD(supply), .VSS(ground), .TRIM(trim), .RANGE(1'b0), .CLK(osc));
 
   jarro_cal calibration (
       .clk(clk),

@@ -34,7 +34,7 @@ module logic_tb;
   real stand_in_mhz = 0.0;
   logic stand_in = 1'b0;
 
-  jarro_model oscillator (.VDD(supply), .VSS(ground), .TRIM(trim), .CLK(model_clk));
+  jarro_model oscillator (.VDD(supply), .VSS(ground), .TRIM(trim), .RANGE(1'b0), .CLK(model_clk));
 
   // Light stand-in oscillator, its frequency in proportion to 24 + code. The cancel test runs it
   // in place of the model, which costs about 0.3 s of CPU per simulated millisecond.

@@ -8,7 +8,7 @@ module code_change_tb;
   wire clock;
   realtime rise;
 
-  jarro_model dut (.VDD(vdd), .VSS(0.0), .TRIM(code), .CLK(clock));
+  jarro_model dut (.VDD(vdd), .VSS(0.0), .TRIM(code), .RANGE(1'b0), .CLK(clock));
 
   initial begin
     #10 vdd = 1.8;
