@@ -2,7 +2,11 @@
 
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -104,6 +108,18 @@ def test_phase_delays_keep_each_side(delays):
     assert {result["side"] for result in results} == {1, 2}
 
 
+def test_phase_delays_refuse_a_delay_past_the_hold():
+    current, cap = 1.6e-6, {1: 1.6e-12, 2: 1.6e-12}
+    slopes = {side: current / cap[side] for side in (1, 2)}
+    time, ramp1, ramp2, phase1, phase2 = relaxation(6, slopes, cap, 0.0, 0.5, {1: 30e-9, 2: 30e-9},
+                                                    step_time=0.2e-9)
+    threshold = [0.5] * len(time)
+    results = bench.phase_delays(time, (ramp1, ramp2), threshold, phase1, phase2, VDD, 0.0, 40e-9)
+    assert {result["side"] for result in results} == {1, 2}
+    with pytest.raises(MeasureError, match="past the forced ramp"):
+        bench.phase_delays(time, (ramp1, ramp2), threshold, phase1, phase2, VDD, 0.0, 20e-9)
+
+
 def test_phase_delays_need_a_phase_change():
     time = [i * 1e-9 for i in range(1000)]
     ramp = [min(1.0, 2e6 * t) for t in time]
@@ -134,6 +150,15 @@ def test_ramp_pwl_crosses_at_its_slope():
     assert v1 == pytest.approx(0.5 + 1e6 * bench.HOLD_PAST_CROSSING)
 
 
+def test_ramp_pwl_holds_for_the_given_time():
+    points = bench.ramp_pwl(1, 3e4, 0.01, 0.5, 2, hold=3.05e-6)
+    rises = [(t0, v0, t1, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 > v0 + 0.1]
+    t0, v0, t1, v1 = rises[0]
+    assert v0 == pytest.approx(0.01)
+    assert (v1 - v0) / (t1 - t0) == pytest.approx(3e4)
+    assert v1 == pytest.approx(0.5 + 3e4 * 3.05e-6)
+
+
 @pytest.mark.parametrize("order", [(0, 127), (127, 0)])
 def test_period_errors_pick_the_worst(order):
     model = {order[0]: 1.01e-6, order[1]: 0.997e-6}
@@ -161,6 +186,61 @@ def test_half_terms_known_answer():
     ramp_term, delay_term = bench.half_terms(params, 64)
     assert ramp_term == pytest.approx(1.6e-12 * 0.5 / 88e-8)
     assert delay_term == pytest.approx(10e-9 * 1.6 / 1.7)
+
+
+def known_parameters():
+    """Both sets of the model's typed-in case, keyed as in the parameter file."""
+    params = {}
+    with open(os.path.join(ROOT, "tests", "cases", "model_known", "params.txt")) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                name, value = line.split()
+                params[name] = float(value)
+    return params
+
+
+def test_parameter_set_picks_the_range():
+    params = known_parameters()
+    fast, slow = bench.parameter_set(params, ""), bench.parameter_set(params, "_32k")
+    assert fast["c1"] == pytest.approx(1.6e-12)
+    assert slow["c1"] == pytest.approx(6.4e-12)
+    assert slow["i_bit6"] == pytest.approx(8e-8)
+    assert slow["td_a"] == pytest.approx(200e-9)
+    assert set(slow) == set(bench.PARAMETER_NAMES)
+
+
+def test_parameter_set_needs_every_key():
+    params = known_parameters()
+    del params["td_b_32k"]
+    assert bench.parameter_set(params, "")["td_b"] == 0.0
+    with pytest.raises(MeasureError, match="td_b_32k"):
+        bench.parameter_set(params, "_32k")
+
+
+def test_write_parameters_needs_both_sets(tmp_path):
+    params = known_parameters()
+    del params["vth_64_32k"]
+    stand_in = SimpleNamespace(folder=str(tmp_path), corner="tt", temp="27")
+    with pytest.raises(MeasureError, match="vth_64_32k"):
+        bench.Bench.write_parameters(stand_in, params)
+
+
+@pytest.mark.parametrize("range_index, half", [(0, 1.6e-12 * 0.5 / 88e-8 + 10e-9),
+                                                (1, 6.4e-12 * 0.5 / (88 * 1.25e-9) + 200e-9)])
+def test_written_parameters_run_the_model(tmp_path, range_index, half):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    stand_in = SimpleNamespace(folder=str(tmp_path), corner="tt", temp="27")
+    bench.Bench.write_parameters(stand_in, known_parameters())
+    binary = str(tmp_path / "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "benches", "model_tb.sv"),
+                    os.path.join(ROOT, "model", "jarro_model.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", binary, "+jarro_params=jarro_params.txt", "+code=64",
+                          f"+range={range_index}"], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    match = re.search(r"^period_ns = (\S+)$", run.stdout, re.M)
+    assert match, run.stdout
+    assert float(match.group(1)) == pytest.approx(2e9 * half, rel=1e-5)
 
 
 def test_bench_needs_signoff_environment(monkeypatch):

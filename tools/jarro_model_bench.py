@@ -15,13 +15,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = (0, 64, 127)
 BIT_CODES = (1, 2, 4, 8, 16, 32, 64)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PARAMETER_NAMES = (["c1", "c2", "cs_0", "cs_64", "cs_127", "vth_0", "vth_64", "vth_127", "i_fixed"]
+                   + [f"i_bit{index}" for index in range(7)] + ["td_a", "td_b"])
+
+# Each range's key suffix, time scale (the harness's), first guess of the ramp capacitance, and
+# whole-circuit record in model periods with the periods skipped before the ten measured. Every
+# time in a block deck is its 1 MHz value times the range's time scale. The 32 kHz record is
+# kept short because its first period is already within 0.02% of the settled one.
+RANGES = {
+    0: {"label": "1 MHz", "suffix": "", "time_scale": 1.0, "cap_guess": 1.65e-12,
+        "record": 14, "skip": 2},
+    1: {"label": "32 kHz", "suffix": "_32k", "time_scale": 30.5, "cap_guess": 6.4e-12,
+        "record": 12.2, "skip": 1},
+}
 
 # First guesses that only place the bench's edges. A forced ramp is held rising for
 # HOLD_PAST_CROSSING after it crosses, well past the slowest comparator and latch, because a
 # ramp reset before the phase changes would take the comparator's overdrive away.
-CAP_GUESS = 1.65e-12
 DELAY_GUESS = 20e-9
 HOLD_PAST_CROSSING = 100e-9
+
+DELAY_STEP = 2e-9
+MEASURED_PERIODS = 10
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -121,12 +136,13 @@ def ramp_crossings(time, ramp, threshold, after):
     return found
 
 
-def phase_delays(time, ramps, threshold, phase1, phase2, vdd, after):
+def phase_delays(time, ramps, threshold, phase1, phase2, vdd, after, longest=None):
     """Delay from each ramp's crossing to the phase change it causes, and the threshold there.
 
     Side 1 charges from a PH1 rise, and its ramp's first crossing after that ends it as PH2
     rises; side 2 likewise with PH2 and PH1. Later crossings of the same phase (the ramp dips as
-    its reset switch opens on the bench's source) are left out.
+    its reset switch opens on the bench's source) are left out. A delay of `longest` or more
+    fails, because the forced ramp was reset before the phase changed.
     """
     edges = {1: crossings(time, phase1, vdd / 2, "rise"), 2: crossings(time, phase2, vdd / 2, "rise")}
     results = []
@@ -140,15 +156,19 @@ def phase_delays(time, ramps, threshold, phase1, phase2, vdd, after):
             ends = [edge for edge in edges[3 - side] if edge > t_cross]
             if not ends:
                 raise MeasureError(f"ramp {side} crosses at {t_cross:.4g} s and no phase change follows")
-            results.append({"side": side, "delay": ends[0] - t_cross, "vth": level})
+            delay = ends[0] - t_cross
+            if longest is not None and delay >= longest:
+                raise MeasureError(f"ramp {side} crosses at {t_cross:.4g} s and the phase changes "
+                                   f"{1e9 * delay:.4g} ns later, past the forced ramp's {1e9 * longest:.4g} ns")
+            results.append({"side": side, "delay": delay, "vth": level})
     if not {1, 2} <= {result["side"] for result in results}:
         raise MeasureError("need a crossing of each ramp after a phase change")
     return results
 
 
-def ramp_pwl(side, slope, step, threshold, halves):
+def ramp_pwl(side, slope, step, threshold, halves, hold=HOLD_PAST_CROSSING):
     """PWL points of both forced ramps over `halves` half periods, starting with side 2 charging."""
-    rise = (threshold - step) / slope + HOLD_PAST_CROSSING
+    rise = (threshold - step) / slope + hold
     points = {1: [(0.0, 0.0)], 2: [(0.0, step)]}
     t = 5e-9
     points[2].append((t, step))
@@ -234,7 +254,8 @@ class Bench:
         self.say(f"ngspice {name}")
         with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
             status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+                                    stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
         with open(os.path.join(self.folder, f"{name}.log")) as log:
             errors = [line.strip() for line in log if re.match(r"\s*(error|fatal)", line, re.I)]
         if status != 0 or errors:
@@ -244,36 +265,54 @@ class Bench:
                 raise MeasureError(f"{name}: ngspice wrote no {output}")
 
     def block_parameters(self):
-        """Model parameters from block simulations at this corner, written to jarro_params.txt."""
-        self.spice("current", [".include benches/model/current.spi"], ["current.meta"])
-        meta = read_meta(os.path.join(self.folder, "current.meta"))
+        """Both ranges' model parameters from block simulations at this corner, written to
+        jarro_params.txt; the 32 kHz keys end in _32k."""
+        params = {}
+        for range_index, setting in RANGES.items():
+            found = self.range_parameters(range_index)
+            params.update({name + setting["suffix"]: value for name, value in found.items()})
+        self.write_parameters(params)
+        return params
+
+    def range_parameters(self, range_index):
+        """One range's model parameters, under the 1 MHz names."""
+        setting = RANGES[range_index]
+        suffix, scale, label = setting["suffix"], setting["time_scale"], setting["label"]
+        range_line = f".param range={range_index}"
+
+        # Measure the fixed units and each bit at DC
+        self.spice(f"current{suffix}", [".include benches/model/current.spi", range_line], ["current.meta"])
+        meta_path = os.path.join(self.folder, f"current{suffix}.meta")
+        os.replace(os.path.join(self.folder, "current.meta"), meta_path)
+        meta = read_meta(meta_path)
         try:
             vth_dc = meta["vth_dc"]
             current = {code: meta[f"current_{code}"] for code in (0,) + BIT_CODES + (127,)}
         except KeyError as error:
-            raise MeasureError(f"current.meta lacks {error}")
+            raise MeasureError(f"current{suffix}.meta lacks {error}")
         params = {"i_fixed": current[0]}
         for index, code in enumerate(BIT_CODES):
             params[f"i_bit{index}"] = current[code] - current[0]
         total = params["i_fixed"] + sum(params[f"i_bit{index}"] for index in range(7))
-        self.say(f"vth_dc {vth_dc:.4f} V, i(0) {current[0]:.4e} A, i(127) {current[127]:.4e} A, "
+        self.say(f"{label}: vth_dc {vth_dc:.4f} V, i(0) {current[0]:.4e} A, i(127) {current[127]:.4e} A, "
                  f"bits add to {100 * (total / current[127] - 1):+.3f}% of i(127)")
 
         # Charge each ramp with the latch driven from the bench
         ramps, cs, caps = {}, {}, {1: [], 2: []}
         for code in CODES:
+            name = f"charge_{code}{suffix}"
             code_current = self.code_current(params, code)
-            half = CAP_GUESS * vth_dc / code_current + DELAY_GUESS
-            self.spice(f"charge_{code}", [
+            half = setting["cap_guess"] * vth_dc / code_current + DELAY_GUESS * scale
+            self.spice(name, [
                 f".param code={code} half={half:.6g}",
                 ".include benches/model/charge.spi",
+                range_line,
                 ".control",
                 "save v(ramp1) v(ramp2) v(ph1) v(ph2)",
                 f"tran {half / 100:.4g} {5.5 * half:.6g}",
-                f"wrdata charge_{code}.txt v(ramp1) v(ramp2) v(ph1) v(ph2)",
-                ".endc"], [f"charge_{code}.txt"])
-            time, (ramp1, ramp2, phase1, phase2) = read_wrdata(
-                os.path.join(self.folder, f"charge_{code}.txt"), 4)
+                f"wrdata {name}.txt v(ramp1) v(ramp2) v(ph1) v(ph2)",
+                ".endc"], [f"{name}.txt"])
+            time, (ramp1, ramp2, phase1, phase2) = read_wrdata(os.path.join(self.folder, f"{name}.txt"), 4)
             phases = charge_phases(time, (ramp1, ramp2), phase1, phase2, self.vdd)
             c1, c2, cs[code] = ramp_capacitances(phases, code_current)
             caps[1].append(c1)
@@ -283,42 +322,46 @@ class Bench:
         for code in CODES:
             params[f"cs_{code}"] = cs[code]
 
-        # Delay and threshold at each code's slope
+        # Force each code's slope on the ramps and time the phase changes
         slopes, delays = [], []
+        hold = HOLD_PAST_CROSSING * scale
         for code in CODES:
+            name = f"delay_{code}{suffix}"
             slope, step = ramps[code]
             sources, length = [], 0.0
             for side in (1, 2):
-                points = ramp_pwl(side, slope, step, vth_dc, 2)
+                points = ramp_pwl(side, slope, step, vth_dc, 2, hold)
                 length = max(length, points[-1][0])
                 text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
                 sources.append(f"vramp{side} ramp{side}_source 0 PWL({text})")
-            self.spice(f"delay_{code}", [
+            self.spice(name, [
                 f".param code={code}",
                 ".include benches/model/delay.spi",
+                range_line,
                 *sources,
                 ".control",
                 "save v(ramp1) v(ramp2) v(vth) v(ph1) v(ph2)",
-                f"tran 2n {length:.6g}",
-                f"wrdata delay_{code}.txt v(ramp1) v(ramp2) v(vth) v(ph1) v(ph2)",
-                ".endc"], [f"delay_{code}.txt"])
+                f"tran {DELAY_STEP * scale:.4g} {length:.6g}",
+                f"wrdata {name}.txt v(ramp1) v(ramp2) v(vth) v(ph1) v(ph2)",
+                ".endc"], [f"{name}.txt"])
             time, (ramp1, ramp2, threshold, phase1, phase2) = read_wrdata(
-                os.path.join(self.folder, f"delay_{code}.txt"), 5)
-            # The first crossing follows the operating point, not a phase change: skip it
+                os.path.join(self.folder, f"{name}.txt"), 5)
+
+            # Skip the first crossing, which follows the operating point and not a phase change
             first = ramp_crossings(time, ramp2, threshold, 0.0)
             if not first:
-                raise MeasureError(f"delay_{code}: ramp 2 never crosses the threshold")
+                raise MeasureError(f"{name}: ramp 2 never crosses the threshold")
             results = phase_delays(time, (ramp1, ramp2), threshold, phase1, phase2, self.vdd,
-                                   first[0][0] + 1e-9)
+                                   first[0][0] + 1e-9, hold)
             delay = mean([result["delay"] for result in results])
             params[f"vth_{code}"] = mean([result["vth"] for result in results])
             slopes.append(slope)
             delays.append(delay)
-            self.say(f"code {code}: slope {slope:.4e} V/s, step {1e3 * step:.2f} mV, "
+            self.say(f"{label} code {code}: slope {slope:.4e} V/s, step {1e3 * step:.2f} mV, "
                      f"cs {1e15 * cs[code]:.1f} fF, delay {1e9 * delay:.2f} ns, "
                      f"vth at crossing {params[f'vth_{code}']:.4f} V")
         params["td_a"], params["td_b"] = fit_delay(slopes, delays)
-        self.write_parameters(params)
+        self.say(f"{label}: td_a {1e9 * params['td_a']:.3f} ns, td_b {params['td_b']:.4e} s sqrt(V/s)")
         return params
 
     @staticmethod
@@ -326,13 +369,18 @@ class Bench:
         return params["i_fixed"] + sum(params[f"i_bit{index}"] for index in range(7) if code >> index & 1)
 
     def write_parameters(self, params):
-        order = ["c1", "c2", "cs_0", "cs_64", "cs_127", "vth_0", "vth_64", "vth_127", "i_fixed"]
-        order += [f"i_bit{index}" for index in range(7)] + ["td_a", "td_b"]
+        """Write both ranges' sets, 1 MHz first, to jarro_params.txt in the run folder."""
+        lines = []
+        for setting in RANGES.values():
+            for name in PARAMETER_NAMES:
+                key = name + setting["suffix"]
+                if key not in params:
+                    raise MeasureError(f"model parameter {key} was not measured")
+                lines.append(f"{key} {params[key]:.9g}\n")
         with open(os.path.join(self.folder, "jarro_params.txt"), "w") as handle:
             handle.write(f"# JARRO model parameters from block runs at {self.corner}, {self.temp} C\n")
             handle.write("# written by tools/jarro_model_bench.py\n")
-            for name in order:
-                handle.write(f"{name} {params[name]:.9g}\n")
+            handle.writelines(lines)
 
     def icarus(self, name, sources, plusargs):
         """Compile and run a testbench in the run folder; return its 'name = number' lines."""
@@ -357,39 +405,52 @@ class Bench:
         return run.returncode, figures, run.stdout + run.stderr
 
 
-def model_periods(bench, codes):
-    """Period of the model at each code, s."""
+def model_periods(bench, codes, range_index=0):
+    """Period of the model at each code in one range, s."""
+    suffix = RANGES[range_index]["suffix"]
     result = {}
     for code in codes:
         status, figures, text = bench.icarus(
-            f"model_{code}", ["benches/model_tb.sv", "model/jarro_model.sv"],
-            ["+jarro_params=jarro_params.txt", f"+code={code}"])
+            f"model_{code}{suffix}", ["benches/model_tb.sv", "model/jarro_model.sv"],
+            ["+jarro_params=jarro_params.txt", f"+code={code}", f"+range={range_index}"])
         if status != 0 or "period_ns" not in figures:
-            raise MeasureError(f"model run at code {code} failed: {text.strip()[-300:]}")
+            raise MeasureError(f"model run at code {code}{suffix} failed: {text.strip()[-300:]}")
         result[code] = figures["period_ns"] * 1e-9
     return result
 
 
-def circuit_periods(bench, guesses):
-    """Period of the whole circuit (extracted core) at each code, s."""
+def circuit_periods(bench, guesses, range_index=0):
+    """Period of the whole circuit (extracted core) at each code in one range, s."""
+    setting = RANGES[range_index]
+    suffix = setting["suffix"]
     result = {}
     for code, guess in guesses.items():
-        name = f"circuit_{code}"
+        name = f"circuit_{code}{suffix}"
         bench.spice(name, [
             f".param code={code}",
             ".include spice/jarro.spice",
             ".include benches/harness.spi",
+            f".param range={range_index}",
             f".csparam supply = {{vdd}}",
             "vsup vsup 0 {vdd}",
             ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0 v(xdut.xlatch.q)=0",
             ".control",
             "save v(clk)",
-            f"tran 20n {14 * guess:.6g}",
+            f"tran $&step {setting['record'] * guess:.6g}",
             f"wrdata {name}.txt v(clk)",
             ".endc"], [f"{name}.txt"])
-        _, _, rises, _, first = settled_periods(os.path.join(bench.folder, f"{name}.txt"), bench.vdd)
-        result[code] = 1e-6 / frequency_mhz(rises, first, 10)
+        _, _, rises, _, first = settled_periods(os.path.join(bench.folder, f"{name}.txt"), bench.vdd,
+                                                skip=setting["skip"], count=MEASURED_PERIODS)
+        result[code] = 1e-6 / frequency_mhz(rises, first, MEASURED_PERIODS)
     return result
+
+
+def parameter_set(params, suffix):
+    """One range's parameters from both ranges' keys, under the 1 MHz names."""
+    missing = [name + suffix for name in PARAMETER_NAMES if name + suffix not in params]
+    if missing:
+        raise MeasureError(f"model parameters missing: {', '.join(missing)}")
+    return {name: params[name + suffix] for name in PARAMETER_NAMES}
 
 
 def half_terms(params, code):
@@ -420,17 +481,22 @@ def period_errors(model, circuit):
 
 def run_model(bench):
     params = bench.block_parameters()
-    model = model_periods(bench, CODES)
-    circuit = circuit_periods(bench, model)
-    errors, worst = period_errors(model, circuit)
-    for code in CODES:
-        ramp_term, delay_term = half_terms(params, code)
-        print(f"ramp_term_ns_{code} = {1e9 * ramp_term:.4f}")
-        print(f"delay_term_ns_{code} = {1e9 * delay_term:.4f}")
-        print(f"model_period_ns_{code} = {1e9 * model[code]:.4f}")
-        print(f"circuit_period_ns_{code} = {1e9 * circuit[code]:.4f}")
-        print(f"period_error_pct_{code} = {errors[code]:.4f}")
-    print(f"period_error_pct = {worst:.4f}")
+
+    # Compare each range at the three codes, 1 MHz first
+    for range_index, setting in RANGES.items():
+        suffix = setting["suffix"]
+        model = model_periods(bench, CODES, range_index)
+        circuit = circuit_periods(bench, model, range_index)
+        errors, worst = period_errors(model, circuit)
+        terms = parameter_set(params, suffix)
+        for code in CODES:
+            ramp_term, delay_term = half_terms(terms, code)
+            print(f"ramp_term{suffix}_ns_{code} = {1e9 * ramp_term:.4f}")
+            print(f"delay_term{suffix}_ns_{code} = {1e9 * delay_term:.4f}")
+            print(f"model_period{suffix}_ns_{code} = {1e9 * model[code]:.4f}")
+            print(f"circuit_period{suffix}_ns_{code} = {1e9 * circuit[code]:.4f}")
+            print(f"period_error{suffix}_pct_{code} = {errors[code]:.4f}")
+        print(f"period_error{suffix}_pct = {worst:.4f}", flush=True)
 
 
 def calibration_figures(status, figures, text):

@@ -29,12 +29,22 @@ xtrimb2 trim2 0 0 vdd vdd trimb2 sky130_fd_sc_hd__inv_1
 xtrimb1 trim1 0 0 vdd vdd trimb1 sky130_fd_sc_hd__inv_1
 xtrimb0 trim0 0 0 vdd vdd trimb0 sky130_fd_sc_hd__inv_1
 
+* range and its time scale, as in the harness. The last definition of range wins,
+* so a deck that sets it does so after this file.
+.param range=0
+.param tscale={range > 0.5 ? 30.5 : 1}
+
+* range select through 1 kOhm, following the supply, and its complement
+erange rangeset 0 vsup 0 {range}
+rrange rangeset rangein 1k
+xrangeb rangein 0 0 vdd vdd rangeb sky130_fd_sc_hd__inv_1
+
 * reference, charging mirror and threshold
-xbias vdd 0 vbp vbpc 0 vdd jarro_bias
+xbias vdd 0 vbp vbpc rangein rangeb jarro_bias
 xmirror vdd 0 vbp vbpc trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 ph1 ph2 ith ramp1 ramp2 jarro_mirror
-xladder ith vth 0 0 vdd jarro_ladder
-xcaps ramp1 ramp2 ph1 ph2 0 vdd 0 jarro_caps
+xladder ith vth 0 rangein rangeb jarro_ladder
+xcaps ramp1 ramp2 ph1 ph2 rangein rangeb 0 jarro_caps
 
 * comparators on the ramps and the threshold
 xcomparator1 vdd 0 vbp ramp1 vth compare1 jarro_comparator
@@ -51,3 +61,5 @@ cwire_ph1 ph1 0 10f
 cwire_ph2 ph2 0 10f
 cwire_compare1 compare1 0 4f
 cwire_compare2 compare2 0 4f
+cwire_range rangein 0 10f
+cwire_rangeb rangeb 0 15f
