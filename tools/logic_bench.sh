@@ -6,6 +6,10 @@ RUN=${SIGNOFF_DIR:-build/logic/bench}
 SOURCES=(benches/logic_tb.sv model/jarro_model.sv rtl/jarro_cal.sv)
 CASES=tests/cases
 IMAGE=$RUN/logic_tb.vvp
+KEYS=(range trim_in final_code done range_error clocks_min clocks_max)
+
+# Parameter file for the runs on the stand-in oscillator, which the model only reads
+STAND_IN_PARAMS=$CASES/logic_target_64/params.txt
 
 failures=0
 unknown_outputs=0
@@ -19,21 +23,20 @@ fail_to_run() {
 
 # Read an expected-answer file into expect_*
 read_expected() {
-    local file=$1 key value extra
-    unset expect_trim_in expect_final_code expect_done expect_range_error expect_steps
+    local file=$1 key value extra name
+    for key in "${KEYS[@]}"; do
+        unset "expect_$key"
+    done
     while read -r key value extra; do
         [[ -z $key || $key == \#* ]] && continue
         [[ -z $extra && $value =~ ^[0-9]+$ ]] || fail_to_run "$file: garbled line '$key $value $extra'"
-        case $key in
-            trim_in | final_code | done | range_error | steps)
-                local name=expect_$key
-                [[ -z ${!name:-} ]] || fail_to_run "$file: $key given twice"
-                printf -v "$name" '%s' "$value" ;;
-            *) fail_to_run "$file: unknown key '$key'" ;;
-        esac
+        [[ " ${KEYS[*]} " == *" $key "* ]] || fail_to_run "$file: unknown key '$key'"
+        name=expect_$key
+        [[ -z ${!name:-} ]] || fail_to_run "$file: $key given twice"
+        printf -v "$name" '%s' "$value"
     done < "$file"
-    for key in trim_in final_code done range_error steps; do
-        local name=expect_$key
+    for key in "${KEYS[@]}"; do
+        name=expect_$key
         [[ -n ${!name:-} ]] || fail_to_run "$file: $key missing"
     done
 }
@@ -83,21 +86,47 @@ for folder in "${folders[@]%/}"; do
     label=$(basename "$folder")
     [[ -f $folder/expected.txt ]] || fail_to_run "$folder/expected.txt missing"
     read_expected "$folder/expected.txt"
-    run_case "$label" "$folder/params.txt" +test=search +trim_in="$expect_trim_in" \
-        +final_code="$expect_final_code" +done="$expect_done" \
-        +range_error="$expect_range_error" +steps="$expect_steps"
+    run_case "$label" "$folder/params.txt" +test=search +range="$expect_range" \
+        +trim_in="$expect_trim_in" +final_code="$expect_final_code" +done="$expect_done" \
+        +range_error="$expect_range_error" +clocks_min="$expect_clocks_min" \
+        +clocks_max="$expect_clocks_max"
 done
 
 # Cancel at every step, with every bit kept and with every bit rejected
-run_case cancel_kept "$CASES/logic_target_64/params.txt" +test=cancel +trim_in=21 +steps=7 \
-    +stand_in_mhz=0
-run_case cancel_rejected "$CASES/logic_target_64/params.txt" +test=cancel +trim_in=37 +steps=8 \
-    +stand_in_mhz=4
+run_case cancel_kept "$STAND_IN_PARAMS" +test=cancel +range=0 +trim_in=21 +steps=7 +kept=1 \
+    +stand_in_hz=200000
+run_case cancel_rejected "$STAND_IN_PARAMS" +test=cancel +range=0 +trim_in=37 +steps=8 +kept=0 \
+    +stand_in_hz=4000000
+run_case cancel_kept_32k "$STAND_IN_PARAMS" +test=cancel +range=1 +trim_in=21 +steps=7 +kept=1 \
+    +stand_in_hz=16000
+run_case cancel_rejected_32k "$STAND_IN_PARAMS" +test=cancel +range=1 +trim_in=37 +steps=8 \
+    +kept=0 +stand_in_hz=130000
+
+# Change RANGE at every step, and with the crystal stopped
+run_case range_change "$STAND_IN_PARAMS" +test=range +range=0 +trim_in=37 +steps=8 +kept=0 \
+    +stand_in_hz=4000000
+run_case range_change_32k "$STAND_IN_PARAMS" +test=range +range=1 +trim_in=21 +steps=7 +kept=1 \
+    +stand_in_hz=16000
+
+# Stop the oscillator after a rejected bit (64) and after a kept bit (32)
+run_case stop_rejected "$STAND_IN_PARAMS" +test=stop +range=0 +trim_in=90 +stop_after=1 +trial=32 \
+    +stand_in_hz=1100000
+run_case stop_kept "$STAND_IN_PARAMS" +test=stop +range=0 +trim_in=90 +stop_after=2 +trial=48 \
+    +stand_in_hz=1100000
+run_case stop_rejected_32k "$STAND_IN_PARAMS" +test=stop +range=1 +trim_in=90 +stop_after=1 \
+    +trial=32 +stand_in_hz=36000
+run_case stop_kept_32k "$STAND_IN_PARAMS" +test=stop +range=1 +trim_in=90 +stop_after=2 \
+    +trial=48 +stand_in_hz=36000
+
+# Count about 61 and about 72 edges at code 64, either side of the 64 that a window needs
+run_case floor_below "$STAND_IN_PARAMS" +test=floor +trim_in=90 +steps=1 +stand_in_hz=60000
+run_case floor_above "$STAND_IN_PARAMS" +test=floor +trim_in=90 +steps=7 +stand_in_hz=70000
 
 # Reset with the crystal stopped
-run_case reset "$CASES/logic_target_64/params.txt" +test=reset
+run_case reset "$STAND_IN_PARAMS" +test=reset +range=0 +stand_in_hz=4000000
+run_case reset_32k "$STAND_IN_PARAMS" +test=reset +range=1 +stand_in_hz=130000
 
-# Load and start while idle and while busy
+# Start while busy and with cancel high
 read_expected "$CASES/logic_target_40/expected.txt"
 run_case control "$CASES/logic_target_40/params.txt" +test=control +trim_in="$expect_trim_in" \
     +final_code="$expect_final_code"
@@ -106,5 +135,7 @@ run_case control "$CASES/logic_target_40/params.txt" +test=control +trim_in="$ex
 for line in "${failed_checks[@]}"; do
     echo "FAIL $line"
 done
+times > "$RUN/times.txt"
+echo "CPU time of the runs: $(tail -n 1 "$RUN/times.txt") (user, system)"
 echo "failures = $failures"
 echo "unknown_outputs = $unknown_outputs"
