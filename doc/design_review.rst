@@ -135,13 +135,14 @@ Second review
      - The calibration logic must save the code before each search, restore it on a
        cancel input and on range_error, and the datasheet must say that the crystal may
        stop only while busy is low. A cancel at every step of the search is to be tested.
-     - rtl/jarro_cal.sv saves the code at start and restores it on cancel and on
-       range_error. signoff run: row logic_bench, in which the logic bench cancels at the
-       settle and in the count window of every step, 7 steps with every bit kept and 8 with
-       every bit rejected (the extra code-0 step), and checks the restored code, busy and
-       done. The cancel runs drive osc from a light oscillator in the testbench instead of
-       the model, for speed. The planted fault cancel_keeps_trial_code is caught on this
-       row. The datasheet states the crystal rule.
+     - Since F1, TRIM is trim_in whenever no search runs, so a cancel or a range_error
+       ends with busy low and the stored code on TRIM, and no code needs saving. signoff
+       run: row logic_bench, in which the logic bench cancels at the settle and in the
+       count window of every step in both ranges, with every bit kept and with every bit
+       rejected (the extra code-0 step), and checks TRIM, busy and done. The cancel runs
+       drive osc from a light oscillator in the testbench instead of the model, for speed.
+       The planted fault cancel_keeps_trial_code (busy left high on a cancel) is caught on
+       this row. The datasheet states the crystal rule.
 
 Third review
 ------------
@@ -201,12 +202,12 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - serious
      - While rst_n is low TRIM must follow trim_in, and the register must take trim_in at
        release. The datasheet must say that trim_in holds the stored code.
-     - In rtl/jarro_cal.sv trim = trim_in through a multiplexer until reset has been
-       released for two clocks, and the register loads trim_in on every clock while reset
-       is held. signoff run: rows logic_bench and logic_reset, whose reset test holds the
-       clock stopped, changes trim_in during reset and checks TRIM, resets in the middle of
-       a search, and counts every unknown output after reset. The datasheet's trim
-       procedure says that trim_in holds the stored code.
+     - In rtl/jarro_cal.sv TRIM is trim_in through a multiplexer whenever busy is low
+       (since F1), and busy is cleared by reset. signoff run: rows logic_bench and
+       logic_reset, whose reset test holds the clock stopped in both ranges, changes
+       trim_in during reset and checks TRIM, resets in the middle of a search, and counts
+       every unknown output after reset. The datasheet's trim procedure says that trim_in
+       holds the stored code.
    * - T5
      - The CI budget left out the planted faults, each of which reruns its row at every
        corner.
@@ -222,10 +223,12 @@ budget, datasheet) were read again by a reviewer who had no part in them.
      - minor
      - Parameter sets typed into tests/cases/ that put 1.000 MHz at several codes and out
        of reach at both ends.
-     - tests/cases/logic_*: ten parameter sets, written by tests/cases/logic_generate.py,
-       put 1.000 MHz between codes 0 and 1, 2 and 3, 40 and 41, 63 and 64, 100 and 101,
-       124 and 125, 126 and 127, and out of reach at both ends and far too fast (count
-       saturation). signoff run: row logic_bench.
+     - tests/cases/logic_*: parameter sets written by tests/cases/logic_generate.py put
+       1.000 MHz between codes 0 and 1, 2 and 3, 40 and 41, 63 and 64, 100 and 101, 124
+       and 125, 126 and 127, and out of reach at both ends and far too fast, and put
+       32.768 kHz at codes 0, 42, 64, 100 and 127 and out of reach at both ends, with one
+       case slow enough to need the count's 18th bit. tests/test_logic_cases.py checks
+       that the committed cases match the generator. signoff run: row logic_bench.
    * - T7
      - Line read 0.48% at tt on the schematic against the plan's 0.3%, and the drawn core
        adds capacitance at SUM and the ramps.
@@ -254,8 +257,7 @@ Fourth review
 
 The plan's fourth version, which adds the 32 kHz deep-sleep range, was read against the
 specification by a reviewer who had no part in it, and its cases were worked by hand.
-Findings F1, F2, F3 belong to the calibration logic of the 32 kHz range, which is not
-built yet. They stand open in ``signoff/pending`` under the key logic_32k.
+Findings F1, F2 and F3 belong to the calibration logic of the 32 kHz range.
 
 .. list-table::
    :header-rows: 1
@@ -270,24 +272,35 @@ built yet. They stand open in ``signoff/pending`` under the key logic_32k.
      - After a RANGE change TRIM keeps the other range's code. At ff, -40 C the two ranges
        land on codes 41 and 42, and each running on the other's code is 1.4 to 1.8% off.
      - serious
-     - Open. TRIM must be trim_in through a multiplexer whenever no search runs, and a
-       search's result must come out on ``code`` for the SoC to store.
-     - None yet. Logic bench cases for a RANGE change during a 32 kHz step and with the
-       clock stopped are to come with the logic's 32 kHz range.
+     - TRIM is the trial code while busy and trim_in otherwise, through a multiplexer with
+       no clock, and the result comes out on ``code``. A cancel, a RANGE change while busy
+       and a range_error end the search with busy low. The select also drops the trial
+       code while RANGE differs from the search's range, so a RANGE change with the
+       crystal stopped shows the new trim_in at once. Not covered: a RANGE change that is
+       undone while the crystal stays stopped brings the trial code back on TRIM, and the
+       search goes on when the crystal returns (design notes).
+     - signoff run: row logic_bench, with a RANGE change at every step in both ranges (TRIM
+       checked before the next clock edge), changes with the clock stopped, idle and in a
+       search, and the datasheet's procedure for two stored codes.
    * - F2
      - An oscillator that stops during a search ends on a wrong code with done high (code
        64, 32% fast, in both ranges).
      - serious
-     - Open. A 32 kHz window not ended 10 ms after its settle, or a 1 MHz window of fewer
-       than 64 edges, must end the search with range_error.
-     - None yet. Logic bench cases with the oscillator stopped after a rejected and after a
-       kept bit are to come with the logic's 32 kHz range.
+     - A 32 kHz window not ended 10 ms (260,000 cycles) after its settle, or a 1 MHz
+       window of fewer than 64 edges, ends the whole search with range_error, and TRIM
+       returns to trim_in.
+     - signoff run: row logic_bench, with the oscillator stopped after a rejected and after
+       a kept bit in both ranges (range_error, TRIM = trim_in, the exact time to the
+       error) and two 1 MHz searches either side of the 64-edge floor. The planted fault
+       timeout_read_as_slow (a timed-out 32 kHz window kept as too slow) is caught on
+       this row.
    * - F3
      - At ss, 85 C, code 0 in the 32 kHz range two periods need 287 us against a 250 us
        settle, and twice the longest window is 9.2 ms against an 8 ms timeout.
      - minor
-     - Open. Settle 300 us and time out after 10 ms.
-     - None yet.
+     - The 32 kHz settle is 7,800 cycles (300 us) and the timeout 260,000 cycles (10 ms).
+     - signoff run: row logic_bench, whose 32 kHz searches check their length in clocks and
+       whose stopped-oscillator cases check the time to range_error.
    * - F4
      - Two CPU baselines stood for the same release (35.6 and 108.8 CPU-minutes).
      - minor
@@ -311,9 +324,7 @@ Review of the first release
 ---------------------------
 
 The released netlists, waveforms, layout, extraction, model, logic and flow were read and
-simulated, and each case below was shown by a run. G5, G6 and G8 belong to the calibration
-logic, the model's reader and the datasheet, and stand open in ``signoff/pending`` under the
-keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz range.
+simulated, and each case below was shown by a run.
 
 .. list-table::
    :header-rows: 1
@@ -371,13 +382,16 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
    * - G5
      - A start edge with cancel held starts a search for one clock.
      - minor
-     - Open. A start edge while cancel is high must be ignored.
-     - None yet.
+     - A start edge while cancel is high is ignored.
+     - signoff run: row logic_bench, with start while cancel is high and with start and
+       cancel rising together (no busy, TRIM unchanged).
    * - G6
      - The model reads ``c1 1.52p`` as 1.52 F and accepts trailing text.
      - minor
-     - Open. The reader must reject any value with trailing text.
-     - None yet.
+     - The reader takes a value only as a plain decimal number with an optional exponent,
+       and stops on a unit suffix or trailing text.
+     - tests/test_model.py: ``c1 1.52p``, ``c1 1.52e-12 extra``, ``vth_0 0.50V`` and
+       ``td_a 1e`` each stop the simulation.
    * - G7
      - In the kick the comparator's TAIL (the input pair's well) fell to -0.54 V at
        ss_cold and -0.92 V at ff_hot, held only by a 5 fF capacitor.

@@ -128,6 +128,12 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **The model in Icarus.** The model costs about 0.27 s of CPU a simulated millisecond at 1 MHz, so one calibration (7.3 ms) takes a few seconds. The logic bench's cancel runs, which need no frequency accuracy, drive osc from a light oscillator in the testbench whose frequency follows 24 + code, and every search, the reset test and the control test run on the model.
 
+**The 32 kHz model set.** The model bench makes the 32 kHz set from the same block runs with RANGE = 1 and every time scaled by 30.5, and fits its own delay, t_d = a + b / sqrt(dV/dt), at the 32 kHz slopes (at tt 29.65 ns and 2.06e-5, against measured delays of 253, 147 and 120 ns at codes 0, 64 and 127, fitted within 0.1 ns). The first cut met model_agreement_32k at every corner, 0.060%, 0.042% and 0.151% at worst at tt, ss_cold and ff_hot (`signoff sim signoff/jarro.toml model` at each corner on the extracted core), so no other fit was tried. The 32 kHz circuit record is 12 periods, skipping one, because its first period is already within 0.02% of the settled one.
+
+**Counting in the 32 kHz range.** At 32.768 kHz the 1 MHz window would hold 33 edges, so each 32 kHz step counts crystal cycles over 32 oscillator periods instead, against 25,390.625 cycles, and compares 8 x count with 203,125 so that no count ties. The count is 18 bits wide, because 32 periods at code 0 at ss, 85 C last about 119,000 cycles. The nearer of the two last codes is chosen on their counts, not on their frequencies: the two rules disagree only when both codes lie within about 0.01% of the same distance from 32.768 kHz, and the reciprocal would need a multiplier.
+
+**A RANGE change undone with the crystal stopped.** TRIM shows the trial code only while busy and while RANGE still equals the range the search started in, so a RANGE change with the crystal stopped puts the new range's trim_in on TRIM at once, although the logic cannot end the search without a clock. If RANGE returns to the search's range before the crystal runs again, the trial code comes back on TRIM and the search goes on when the crystal returns. No logic bench case covers it and nothing has been changed for it. The datasheet's procedure (cancel and wait for busy low before stopping the crystal) avoids it.
+
 ## Simulation time
 
 One osc run at tt took 31.4 s of CPU with the extracted core and 28.3 s with the mirror's schematic, before the benches moved to the extracted core (`signoff sim` on one core, `--samples 0`). The extracted core has 35 devices where a device-a-unit extraction has 606.
