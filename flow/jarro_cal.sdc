@@ -11,7 +11,7 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 set_timing_derate -early -cell_delay -net_delay 0.95
 
 # Inputs from the always-on domain
-set always_on_inputs [get_ports {rst_n start cancel load trim_in[*]}]
+set always_on_inputs [get_ports {rst_n start cancel range trim_in[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $always_on_inputs
 set_input_delay -clock clk -max [expr {0.25 * $clk_period}] $always_on_inputs
 set_input_delay -clock clk -min 1.0 $always_on_inputs

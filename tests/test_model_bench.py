@@ -2,6 +2,9 @@
 
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -169,26 +172,215 @@ def test_bench_needs_signoff_environment(monkeypatch):
         bench.Bench()
 
 
+# Calibration figures
+
 CALIBRATED = {"freq_mhz": 1.004, "error_pct": 0.4, "final_code": 61, "step_pct": 1.1, "done": 1, "range_error": 0}
+CALIBRATED_32K = {"freq_khz": 32.9, "error_pct": 0.4028, "final_code": 42, "step_pct": 1.5, "done": 1,
+                  "range_error": 0}
 
 
 def test_calibration_figures_pass_a_bracketed_search():
-    assert bench.calibration_figures(0, CALIBRATED, "")["error_pct"] == pytest.approx(0.4)
+    assert bench.calibration_figures(0, CALIBRATED, "", 0)["error_pct"] == pytest.approx(0.4)
 
 
-@pytest.mark.parametrize("change", [{"range_error": 1, "done": 0}, {"done": 0}])
-def test_calibration_figures_fail_a_search_without_done(change):
-    figures = dict(CALIBRATED, **change)
-    assert bench.calibration_figures(1, figures, "")["error_pct"] == 100.0
+def test_calibration_figures_pass_a_bracketed_32k_search():
+    figures = bench.calibration_figures(0, CALIBRATED_32K, "", 1)
+    assert figures["error_pct"] == pytest.approx(0.4028)
+    assert figures["freq_khz"] == pytest.approx(32.9)
+
+
+@pytest.mark.parametrize("range_index, unit, frequency, error", [
+    (0, "freq_mhz", 1.0100, 1.0),
+    (0, "freq_mhz", 0.9900, 1.0),
+    (0, "freq_mhz", 1.0300, 3.0),
+    (1, "freq_khz", 33.09568, 1.0),
+    (1, "freq_khz", 32.44032, 1.0),
+    (1, "freq_khz", 31.78496, 3.0),
+])
+def test_calibration_error_is_percent_of_the_range_target(range_index, unit, frequency, error):
+    figures = {"error_pct": error, "final_code": 60, "step_pct": 1.2, "done": 1, "range_error": 0,
+               unit: frequency}
+    assert bench.calibration_figures(0, figures, "", range_index)["error_pct"] == pytest.approx(error)
+
+
+@pytest.mark.parametrize("range_index, figures", [
+    (1, CALIBRATED),
+    (0, CALIBRATED_32K),
+])
+def test_calibration_figures_need_the_range_unit(range_index, figures):
+    with pytest.raises(MeasureError, match="printed no freq_"):
+        bench.calibration_figures(0, figures, "", range_index)
+
+
+@pytest.mark.parametrize("figures", [
+    dict(CALIBRATED, error_pct=0.004),
+    dict(CALIBRATED, freq_mhz=1004.0),
+    dict(CALIBRATED_32K, error_pct=0.8),
+])
+def test_calibration_figures_refuse_an_error_that_misses_the_frequency(figures):
+    range_index = 1 if "freq_khz" in figures else 0
+    with pytest.raises(MeasureError, match="does not match"):
+        bench.calibration_figures(0, figures, "", range_index)
+
+
+def test_calibration_figures_refuse_an_unknown_range():
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        bench.calibration_figures(0, CALIBRATED, "", 2)
+
+
+@pytest.mark.parametrize("change", [{"range_error": 1, "done": 0}, {"done": 0}, {"range_error": 1}])
+@pytest.mark.parametrize("base", [CALIBRATED, CALIBRATED_32K])
+def test_calibration_figures_fail_a_search_without_done(change, base):
+    range_index = 1 if "freq_khz" in base else 0
+    figures = dict(base, **change)
+    assert bench.calibration_figures(1, figures, "", range_index)["error_pct"] == 100.0
 
 
 def test_calibration_figures_need_every_figure():
     figures = dict(CALIBRATED)
     del figures["step_pct"]
     with pytest.raises(MeasureError, match="step_pct"):
-        bench.calibration_figures(0, figures, "")
+        bench.calibration_figures(0, figures, "", 0)
 
 
 def test_calibration_figures_fail_a_crash_after_done():
     with pytest.raises(MeasureError, match="failed"):
-        bench.calibration_figures(1, CALIBRATED, "vvp crashed")
+        bench.calibration_figures(1, CALIBRATED, "vvp crashed", 0)
+
+
+# Calibrate run: the range from the environment
+
+class StandInBench:
+    """Records what run_calibrate asks of the bench and answers with fixed figures."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.calls = []
+
+    def say(self, text):
+        print(text)
+
+    def block_parameters(self):
+        self.calls.append("block_parameters")
+
+    def icarus(self, name, sources, plusargs):
+        self.calls.append(("icarus", name, tuple(plusargs)))
+        return 0, dict(self.figures), ""
+
+
+@pytest.mark.parametrize("setting, range_index, figures", [
+    (None, 0, CALIBRATED),
+    ("0", 0, CALIBRATED),
+    ("1", 1, CALIBRATED_32K),
+    ("1.0", 1, CALIBRATED_32K),
+])
+def test_calibrate_run_takes_the_range_from_the_environment(monkeypatch, capsys, setting, range_index,
+                                                             figures):
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RANGE", setting)
+    stand_in = StandInBench(figures)
+    bench.run_calibrate(stand_in)
+    assert stand_in.calls[0] == "block_parameters"
+    assert f"+range={range_index}" in stand_in.calls[1][2]
+    out = capsys.readouterr().out
+    assert f"calibrate in range {range_index}" in out
+    unit = "freq_khz" if range_index else "freq_mhz"
+    assert f"{unit} = {figures[unit]:.6g}" in out.splitlines()
+
+
+@pytest.mark.parametrize("setting", ["", "2", "-1", "one", "1k", "0 1", " 1", "0.5", "10"])
+def test_calibrate_run_refuses_a_garbled_range(monkeypatch, setting):
+    monkeypatch.setenv("SIGNOFF_RANGE", setting)
+    stand_in = StandInBench(CALIBRATED)
+    with pytest.raises(MeasureError, match="SIGNOFF_RANGE"):
+        bench.run_calibrate(stand_in)
+    assert stand_in.calls == []
+
+
+def test_calibrate_run_fails_when_the_bench_prints_the_other_unit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    with pytest.raises(MeasureError, match="printed no freq_khz"):
+        bench.run_calibrate(StandInBench(CALIBRATED))
+
+
+# Calibrate testbench on a typed-in parameter set
+
+KNOWN = os.path.join(ROOT, "tests", "cases", "calibrate_known", "params.txt")
+TARGETS = {0: (1.0e6, 1.0e6, "freq_mhz"), 1: (32768.0, 1.0e3, "freq_khz")}
+
+
+def known_parameters(range_index):
+    """The typed-in set of one range, without the _32k suffix."""
+    suffix = "_32k" if range_index else ""
+    params = {}
+    with open(KNOWN) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2 and not fields[0].startswith("#"):
+                name, value = fields
+                if range_index and name.endswith(suffix):
+                    params[name[:-len(suffix)]] = float(value)
+                elif not range_index and not name.endswith("_32k"):
+                    params[name] = float(value)
+    return params
+
+
+def known_frequency(params, code):
+    """Frequency of a set with no SUM capacitance and a fixed delay, Hz."""
+    current = bench.Bench.code_current(params, code)
+    return 1 / (2 * (params["c1"] * params["vth_64"] / current + params["td_a"]))
+
+
+def run_calibrate_testbench(tmp_path, *plusargs, params=KNOWN):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    binary = str(tmp_path / "calibrate.vvp")
+    sources = [os.path.join(ROOT, path) for path in
+               ("benches/calibrate_tb.sv", "rtl/jarro_cal.sv", "model/jarro_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
+    run = subprocess.run(["vvp", "-n", binary, f"+jarro_params={params}", *plusargs],
+                         capture_output=True, text=True, cwd=tmp_path)
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return run.returncode, figures, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("range_index, expected_code", [(0, 60), (1, 42)])
+def test_calibrate_testbench_lands_on_the_nearer_code(tmp_path, range_index, expected_code):
+    print(f"calibrate testbench, range {range_index}, typed-in parameters")
+    status, figures, text = run_calibrate_testbench(tmp_path, f"+range={range_index}")
+    assert status == 0, text
+    params = known_parameters(range_index)
+    target, unit_hz, unit = TARGETS[range_index]
+    frequency = known_frequency(params, expected_code)
+    step = abs(known_frequency(params, expected_code + 1) - frequency) / frequency
+    result = bench.calibration_figures(status, figures, text, range_index)
+    assert result["final_code"] == expected_code
+    assert result[unit] == pytest.approx(frequency / unit_hz, rel=1e-5)
+    assert result["error_pct"] == pytest.approx(100 * abs(frequency - target) / target, abs=1e-3)
+    assert result["step_pct"] == pytest.approx(100 * step, abs=1e-3)
+    assert (result["done"], result["range_error"]) == (1, 0)
+
+
+@pytest.mark.parametrize("range_index", [0, 1])
+def test_calibrate_testbench_out_of_reach_keeps_the_stored_code(tmp_path, range_index):
+    print(f"calibrate testbench, range {range_index}, out of reach")
+    status, figures, text = run_calibrate_testbench(
+        tmp_path, f"+range={range_index}",
+        params=os.path.join(ROOT, "tests", "cases", "calibrate_out_of_reach", "params.txt"))
+    assert status != 0
+    result = bench.calibration_figures(status, figures, text, range_index)
+    assert (result["done"], result["range_error"]) == (0, 1)
+    assert result["final_code"] == 64
+    assert result["error_pct"] == 100.0
+
+
+def test_calibrate_testbench_refuses_a_garbled_range(tmp_path):
+    status, _, text = run_calibrate_testbench(tmp_path, "+range=2")
+    assert status != 0
+    assert "+range must be 0 or 1" in text

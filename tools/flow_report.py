@@ -6,7 +6,8 @@ import math
 import re
 import sys
 
-SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
+SLACK = re.compile(r"^worst (?:(register-to-register|input) )?slack (max|min) (\S+)\s*$")
+NO_PATH = re.compile(r"^no (register-to-register|input) path\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
 DRC_ENTRY = re.compile(r"^\s*violation type:")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -41,25 +42,40 @@ def number(text, where):
 # Timing at one corner
 
 def read_slacks(path):
-    """Worst setup and hold slack in ns from one OpenSTA log."""
+    """Worst slacks in ns from one OpenSTA log: setup and hold over every path, and setup of
+    register-to-register paths and of paths from the inputs."""
+    kinds = {("", "max"): "setup", ("", "min"): "hold", ("register-to-register", "max"): "register",
+             ("input", "max"): "input"}
     found = {}
     for line in read_lines(path):
         if line.startswith(("Warning", "Error")):
             raise ReportError(f"{path}: {line.strip()}")
+        missing = NO_PATH.match(line)
+        if missing:
+            raise ReportError(f"{path}: no {missing.group(1)} path was timed")
         match = SLACK.match(line)
         if not match:
             continue
-        kind, text = match.groups()
+        group, delay, text = match.groups()
+        kind = kinds.get((group or "", delay))
+        if kind is None:
+            raise ReportError(f"{path}: unexpected line '{line.strip()}'")
         if kind in found:
             raise ReportError(f"{path}: worst {kind} slack is reported twice")
         value = number(text, path)
         if abs(value) >= SLACK_LIMIT_NS:
             raise ReportError(f"{path}: worst {kind} slack {text} ns, so no path was timed")
         found[kind] = value
-    for kind in ("max", "min"):
+    for kind in kinds.values():
         if kind not in found:
             raise ReportError(f"{path}: no worst {kind} slack")
-    return found["max"], found["min"]
+
+    # Check that neither kind of path beats the worst of all, allowing for the printed digits
+    for kind in ("register", "input"):
+        if found[kind] < found["setup"] - 0.0015:
+            raise ReportError(f"{path}: worst {kind} setup slack {found[kind]} ns is below the worst "
+                              f"of every path, {found['setup']} ns")
+    return found
 
 
 # Routing checks
@@ -100,17 +116,19 @@ def read_checks(path):
 # Figures
 
 def figures(corners, drc, checks):
-    """Figures in print order; corners maps a name to its (setup, hold) slacks."""
+    """Figures in print order; corners maps a name to its slacks from read_slacks."""
     lines = [("cells", checks["cells"]), ("area_um2", f"{checks['area_um2']:.1f}")]
-    for name, (setup, hold) in corners.items():
-        lines.append((f"setup_slack_{name}_ns", f"{setup:.3f}"))
-        lines.append((f"hold_slack_{name}_ns", f"{hold:.3f}"))
+    for name, slacks in corners.items():
+        lines.append((f"setup_slack_{name}_ns", f"{slacks['setup']:.3f}"))
+        lines.append((f"setup_slack_{name}_register_ns", f"{slacks['register']:.3f}"))
+        lines.append((f"setup_slack_{name}_input_ns", f"{slacks['input']:.3f}"))
+        lines.append((f"hold_slack_{name}_ns", f"{slacks['hold']:.3f}"))
     lines += [
         ("drc_violations", drc),
         ("antenna_violations", checks["antenna_nets"]),
         ("unrouted_nets", checks["unrouted_nets"]),
-        ("setup_slack_ns", f"{min(setup for setup, _ in corners.values()):.3f}"),
-        ("hold_slack_ns", f"{min(hold for _, hold in corners.values()):.3f}"),
+        ("setup_slack_ns", f"{min(slacks['setup'] for slacks in corners.values()):.3f}"),
+        ("hold_slack_ns", f"{min(slacks['hold'] for slacks in corners.values()):.3f}"),
         ("violations", drc + checks["antenna_nets"] + checks["unrouted_nets"]),
     ]
     return lines

@@ -433,14 +433,24 @@ def run_model(bench):
     print(f"period_error_pct = {worst:.4f}")
 
 
-def calibration_figures(status, figures, text):
-    """The calibrate testbench's figures. A search that ends without done, or with
-    range_error, calibrated nothing, so its error reads 100% and the row fails."""
-    names = ("freq_mhz", "error_pct", "final_code", "step_pct", "done", "range_error")
+def calibration_figures(status, figures, text, range_index):
+    """The calibrate testbench's figures in the range's unit. A search that ends without done,
+    or with range_error, calibrated nothing, so its error reads 100% and the row fails."""
+    units = {0: ("freq_mhz", 1.0), 1: ("freq_khz", 32.768)}
+    if range_index not in units:
+        raise MeasureError(f"range {range_index} is neither 0 nor 1")
+    unit, target = units[range_index]
+    names = (unit, "error_pct", "final_code", "step_pct", "done", "range_error")
     for name in names:
         if name not in figures:
             raise MeasureError(f"calibrate testbench printed no {name}: {text.strip()[-300:]}")
     result = {name: figures[name] for name in names}
+
+    # Check the error against the frequency, which catches a testbench with another target
+    error = 100 * abs(figures[unit] - target) / target
+    if abs(error - figures["error_pct"]) > 0.001:
+        raise MeasureError(f"error_pct {figures['error_pct']} does not match {unit} {figures[unit]} "
+                           f"against {target}")
     if figures["done"] != 1 or figures["range_error"] != 0:
         result["error_pct"] = 100.0
     elif status != 0:
@@ -449,11 +459,18 @@ def calibration_figures(status, figures, text):
 
 
 def run_calibrate(bench):
+    # Take the range from the row, 0 when the row names none
+    setting = os.environ.get("SIGNOFF_RANGE", "0")
+    if not re.fullmatch(r"[01](\.0*)?", setting):
+        raise MeasureError(f"SIGNOFF_RANGE is '{setting}', not 0 or 1")
+    range_index = int(setting[0])
+    bench.say(f"calibrate in range {range_index} ({('1 MHz', '32 kHz')[range_index]})")
+
     bench.block_parameters()
     status, figures, text = bench.icarus(
         "calibrate", ["benches/calibrate_tb.sv", "rtl/jarro_cal.sv", "model/jarro_model.sv"],
-        ["+jarro_params=jarro_params.txt"])
-    for name, value in calibration_figures(status, figures, text).items():
+        ["+jarro_params=jarro_params.txt", f"+range={range_index}"])
+    for name, value in calibration_figures(status, figures, text, range_index).items():
         print(f"{name} = {value:.6g}")
 
 
