@@ -388,7 +388,7 @@ KNOWN = os.path.join(ROOT, "tests", "cases", "calibrate_known", "params.txt")
 TARGETS = {0: (1.0e6, 1.0e6, "freq_mhz"), 1: (32768.0, 1.0e3, "freq_khz")}
 
 
-def known_parameters(range_index):
+def typed_range_set(range_index):
     """The typed-in set of one range, without the _32k suffix."""
     suffix = "_32k" if range_index else ""
     params = {}
@@ -432,7 +432,7 @@ def test_calibrate_testbench_lands_on_the_nearer_code(tmp_path, range_index, exp
     print(f"calibrate testbench, range {range_index}, typed-in parameters")
     status, figures, text = run_calibrate_testbench(tmp_path, f"+range={range_index}")
     assert status == 0, text
-    params = known_parameters(range_index)
+    params = typed_range_set(range_index)
     target, unit_hz, unit = TARGETS[range_index]
     frequency = known_frequency(params, expected_code)
     step = abs(known_frequency(params, expected_code + 1) - frequency) / frequency
