@@ -12,7 +12,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout layout-png osc blocks model logic-bench flow test measure-test signoff \
-	review-runs crossings mismatch brownout-sweep line-breakdown bench-times jitter datasheet-plots clean
+	review-runs crossings mismatch brownout-sweep line-breakdown bench-times jitter datasheet-plots datasheet-table clean
 
 all: osc
 
@@ -135,18 +135,29 @@ jitter: netlist layout
 	@mv $(JITTER)/jitter.txt doc/jitter.txt
 	@echo "wrote doc/jitter.txt"
 
-# Draw the datasheet's curves from the model, line, drift and start-up benches (needs matplotlib)
+# Draw the datasheet's curves from the model, line, drift, range-switch and start-up benches
+# (needs matplotlib), one simulation at a time
 PLOTS := build/plots
 
 datasheet-plots: netlist layout
 	@mkdir -p $(PLOTS)
 	@printf 'include = "signoff/jarro.toml"\n\n[[bench]]\nname = "startup_wave"\ndeck = "benches/startup_wave.sp"\n' > $(PLOTS)/plots.toml
-	signoff sim signoff/jarro.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/model
-	signoff sim signoff/jarro.toml line --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/line
-	signoff sim signoff/jarro.toml drift --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/drift
-	signoff sim $(PLOTS)/plots.toml startup_wave --corner tt -j 2 --out $(PLOTS)/startup
-	$(PYTHON) tools/datasheet_plots.py $(PLOTS)/line/spec/line $(PLOTS)/drift/spec/drift \
-		$(PLOTS)/startup/spec/startup_wave/tt $(PLOTS)/model/spec/model doc
+	signoff sim signoff/jarro.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(PLOTS)/model
+	signoff sim signoff/jarro.toml line --corner tt,ss_cold,ff_hot --at range=0,1 -j 1 --out $(PLOTS)/line
+	signoff sim signoff/jarro.toml drift --corner tt,ss_cold,ff_hot --at range=0,1 -j 1 --out $(PLOTS)/drift
+	signoff sim signoff/jarro.toml range_switch --corner tt -j 1 --out $(PLOTS)/range
+	signoff sim $(PLOTS)/plots.toml startup_wave --corner tt -j 1 --out $(PLOTS)/startup
+	$(PYTHON) tools/datasheet_plots.py $(PLOTS)/model/spec/model $(PLOTS)/line/spec/line $(PLOTS)/drift/spec/drift \
+		$(PLOTS)/range/spec/range_switch/tt $(PLOTS)/startup/spec/startup_wave/tt doc
+
+# Write the characteristics tables of the datasheet from a sign-off run's values. Rows that
+# the run has no value of fail, unless NOT_MEASURED names them, and then read "not measured".
+RUN ?= build/signoff/jarro
+COMMIT ?= $(shell git rev-parse --short HEAD)
+NOT_MEASURED ?=
+
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py $(RUN) $(COMMIT) $(foreach row,$(NOT_MEASURED),--not-measured $(row))
 
 clean:
 	rm -rf build

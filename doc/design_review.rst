@@ -311,9 +311,9 @@ Review of the first release
 ---------------------------
 
 The released netlists, waveforms, layout, extraction, model, logic and flow were read and
-simulated, and each case below was shown by a run. G5, G6 and G8 belong to the calibration
-logic, the model's reader and the datasheet, and stand open in ``signoff/pending`` under the
-keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz range.
+simulated, and each case below was shown by a run. G5 and G6 belong to the calibration
+logic and the model's reader, and stand open in ``signoff/pending`` under the keys logic_32k
+and model_32k until those parts gain the 32 kHz range.
 
 .. list-table::
    :header-rows: 1
@@ -393,9 +393,9 @@ keys logic_32k, model_32k and datasheet_32k until those parts gain the 32 kHz ra
        range_error that an exact hit at code 127 also gives, and lets a late load replace a
        result.
      - minor
-     - Open. The figure and wording are to be corrected with the datasheet's 32 kHz range,
-       and the load input goes with F1.
-     - None yet.
+     - The datasheet gives 7 steps of 26,885 clocks (7.24 ms), says that an exact count of
+       1024 at code 127 gives range_error, and has no load input, which went with F1.
+     - None beyond the logic bench. doc/datasheet.md, trim procedure.
    * - G9
      - At ss_cold a 20 us dip to 0.3 V left the oscillator 10 to 27 times slow for more
        than 250 us, and dips to 0.45 and 0.6 V took 163 and 54 us.

@@ -51,7 +51,7 @@ The figures below come from the run `signoff run signoff/jarro.toml` of commit 5
 | setup and hold slack, 5% derate (flow_setup, flow_hold) | at least 0 | | 4.28 ns, 0.16 ns | slow and fast | routed logic |
 | routing, antenna and unrouted-net violations (flow_violations) | 0 | 0 | | | routed logic |
 
-The threshold is 0.493 V at tt, 0.391 V at ss_cold and 0.589 V at ff_hot in the 1 MHz range, and 0.472, 0.367 and 0.567 V in the 32 kHz range (vth_v of the osc bench, the 32 kHz ones from `signoff sim` at commit 57a3845). The rows marked missed are stretch rows, which gate nothing. The 32 kHz range of the model and the calibration logic (rows model_agreement_32k and calibration_32k) is not built yet and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every 1 MHz row at every corner, the trim procedure, the model and the jitter estimate, and does not cover the 32 kHz range yet.
+The threshold is 0.493 V at tt, 0.391 V at ss_cold and 0.589 V at ff_hot in the 1 MHz range, and 0.472, 0.367 and 0.567 V in the 32 kHz range (vth_v of the osc bench, the 32 kHz ones from `signoff sim` at commit 57a3845). The rows marked missed are stretch rows, which gate nothing. The 32 kHz range of the model and the calibration logic (rows model_agreement_32k and calibration_32k) is not built yet and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) covers both ranges: every row at every corner, in tables that `make datasheet-table` writes from a sign-off run, the range change, the trim procedure with a stored code for each range, the model and the jitter estimate.
 
 The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%. `tests/test_extract.py` compares the merged netlist net by net with a device-a-unit extraction (largest difference 0.65%).
 
@@ -85,6 +85,7 @@ These targets run outside CI and record their results, failures too:
 | `make layout-png` | `doc/jarro_mirror_layout.png` |
 | `make jitter` | `doc/jitter.txt`, the period-jitter estimate from .noise |
 | `make datasheet-plots` | the curves of `doc/datasheet.md` |
+| `make datasheet-table` | the characteristics tables of `doc/datasheet.md`, from the sign-off run in `RUN` (default `build/signoff/jarro`) of the commit in `COMMIT` |
 
 `make model` runs the model bench at tt, `make logic-bench` the calibration logic's bench and `make flow` the logic's OpenROAD flow, each as sign-off runs it.
 
