@@ -407,9 +407,9 @@ simulated, and each case below was shown by a run.
        range_error that an exact hit at code 127 also gives, and lets a late load replace a
        result.
      - minor
-     - Open. The figure and wording are to be corrected with the datasheet's 32 kHz range,
-       and the load input goes with F1.
-     - None yet.
+     - The datasheet gives 7 steps of 26,885 clocks (7.24 ms), says that an exact count of
+       1024 at code 127 gives range_error, and has no load input, which went with F1.
+     - None beyond the logic bench. doc/datasheet.md, trim procedure.
    * - G9
      - At ss_cold a 20 us dip to 0.3 V left the oscillator 10 to 27 times slow for more
        than 250 us, and dips to 0.45 and 0.6 V took 163 and 54 us.
