@@ -23,14 +23,14 @@ with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle i
 
 ## Results
 
-The figures below come from the run `signoff run signoff/jarro.toml` of commit 57a3845 on eight cores, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps. Rows named with _32k are the 32 kHz range (RANGE = 1), and the others the 1 MHz range.
+The figures below come from the run `signoff run signoff/jarro.toml` of commit 30857a7 (inside its clean-clone CI run) on eight cores, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps. Rows named with _32k are the 32 kHz range (RANGE = 1), and the others the 1 MHz range.
 
 | row | limit | tt | worst | where | view |
 |---|---|---|---|---|---|
 | frequency at code 64 (function_tt, function) | 0.95 to 1.05 MHz at tt, 0.70 to 1.40 MHz | 1.000 MHz | 0.820 / 1.255 MHz | ss_cold / ff_hot | extracted core |
 | frequency at code 64 (function_32k_tt, function_32k) | 31.13 to 34.41 kHz at tt, 22.94 to 45.88 kHz | 32.77 kHz | 27.16 / 40.70 kHz | ss_cold / ff_hot | extracted core |
-| frequency change, 1.62 to 1.98 V (line, line_32k) | at most 0.6% | 0.18%, 0.023% | 0.25%, 0.064% | ss_cold | extracted core |
-| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.15% | 0.74% | ss_cold | extracted core |
+| frequency change, 1.62 to 1.98 V (line, line_32k) | at most 0.6% | 0.18%, 0.024% | 0.25%, 0.063% | ss_cold | extracted core |
+| period deviation with 50 mVpp 13 MHz ripple (ripple) | at most 1.5% | 0.15% | 0.75% | ss_cold | extracted core |
 | start-up after 1.62 V (startup) | at most 20 us | 10.8 us | 11.8 us | ss_cold, 1 us ramp | extracted core |
 | start-up after 1.62 V (startup_32k) | at most 200 us | 77.6 us | 101.8 us | ss_cold, 1 us ramp | extracted core |
 | bias settling (bias_startup) | at most 10 us | 6.9 us | 7.7 us | ss_cold | extracted core |
@@ -45,17 +45,17 @@ The figures below come from the run `signoff run signoff/jarro.toml` of commit 5
 | mirror headroom at code 127 (mirror_headroom, own row) | at most 0.1% | 0.020% | 0.039% | ss_cold | extracted core |
 | drift, -40 to 85 C (drift, drift_32k, stretch) | at most 1.5% | 5.91%, 5.84% | 6.14%, 6.01% (missed) | ff_hot | extracted core |
 | comparator delay (stretch) | at most 5 ns | 28.5 ns | 39.3 ns (missed) | ss_cold, code 0 | extracted core |
-| model against circuit at codes 0, 64, 127 (model_agreement) | at most 1% | 0.11% | 0.18% | ff_hot | model and extracted core |
-| error after calibration (calibration) | at most 1% | 0.56% | 0.69% | ff_hot, -40 C | model |
+| model against circuit at codes 0, 64, 127 (model_agreement, model_agreement_32k) | at most 1% | 0.11%, 0.059% | 0.18%, 0.15% | ff_hot | model and extracted core |
+| error after calibration (calibration, calibration_32k) | at most 1% | 0.56%, 0.34% | 0.69%, 0.48% | ff_hot, -40 C | model |
 | logic bench failures, unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | no corner | RTL in Icarus |
-| setup and hold slack, 5% derate (flow_setup, flow_hold) | at least 0 | | 4.28 ns, 0.16 ns | slow and fast | routed logic |
+| setup and hold slack, 5% derate (flow_setup, flow_hold) | at least 0 | | 4.27 ns, 0.12 ns | slow and fast | routed logic |
 | routing, antenna and unrouted-net violations (flow_violations) | 0 | 0 | | | routed logic |
 
 The threshold is 0.493 V at tt, 0.391 V at ss_cold and 0.589 V at ff_hot in the 1 MHz range, and 0.472, 0.367 and 0.567 V in the 32 kHz range (vth_v of the osc bench, the 32 kHz ones from `signoff sim` at commit 57a3845). The rows marked missed are stretch rows, which gate nothing. The datasheet (`doc/datasheet.md`) covers both ranges: every row at every corner, in tables that `make datasheet-table` writes from a sign-off run, the range change, the trim procedure with a stored code for each range, the model and the jitter estimate.
 
 The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%. `tests/test_extract.py` compares the merged netlist net by net with a device-a-unit extraction (largest difference 0.65%).
 
-Beyond sign-off, `make crossings` runs each block's shortest bench, the 32 kHz rows' shortest benches and the brownout bench at five crossings of the ranges, `make mismatch` runs fixed-seed mismatch samples of the frequency and the trim ends in both ranges, and `make brownout-sweep` sweeps deeper and longer dips. Their records (`doc/crossings.txt`, `doc/mismatch.txt`, `doc/brownout-sweep.txt`) each name the commit of the circuit they ran on. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
+Beyond sign-off, `make crossings` runs each block's shortest bench, the 32 kHz rows' shortest benches and the brownout bench at five crossings of the ranges, `make mismatch` runs fixed-seed mismatch samples of the frequency and the trim ends in both ranges, and `make brownout-sweep` sweeps deeper and longer dips. Their records (`doc/crossings.txt`, `doc/mismatch.txt`) each name the commit of the circuit they ran on, and `make brownout-sweep` writes `doc/brownout-sweep.txt`, which has not been made on this circuit yet. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
 
 ## Drawn core
 
@@ -70,7 +70,7 @@ You need the tools of this machine: ngspice, xschem, Magic, Icarus Verilog, Yosy
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. A behavioural source in the bench harness had slowed every run (the comparator bench about 15 times); with it made linear and the 32 kHz range at 50 ns, the clean-clone CI run of commit 016a6b4 took 32.7 minutes and 104.2 CPU-minutes and failed two 32 kHz trim rows on short periods, so that range steps at 20 ns again. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. A behavioural source in the bench harness had slowed every run (the comparator bench about 15 times); with it made linear and the 32 kHz range at 50 ns, the clean-clone CI run of commit 016a6b4 took 32.7 minutes and 104.2 CPU-minutes and failed two 32 kHz trim rows on short periods, so that range steps at 20 ns again. The clean-clone CI run of commit 30857a7, with the model and calibration logic of both ranges, passed in 27.3 minutes and 98.1 CPU-minutes on eight cores, while a datasheet plot run of about 19 CPU-minutes ran beside it. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
 
 These targets run outside CI and record their results, failures too:
 
@@ -115,4 +115,19 @@ These targets run outside CI and record their results, failures too:
 | RANGE | input | 0: 1 MHz range, 1: 32.768 kHz deep-sleep range; RANGEB comes from a kit inverter inside |
 | CLK | output | oscillator clock, from the latch through a kit buffer (drives a flip-flop clock pin and 50 fF) |
 
-The calibration logic's ports, the trim procedure and the model's parameter file are described in `doc/datasheet.md`.
+The calibration logic `jarro_cal` (`rtl/jarro_cal.sv`):
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 26 MHz crystal clock, the only clock of the logic |
+| rst_n | input | asynchronous assert, release synchronised to clk |
+| start | input | a rising edge while idle, with cancel low, starts a search in the range that `range` selects |
+| cancel | input | ends a search; a start edge while cancel is high is ignored |
+| range | input | the macro's RANGE; a change while busy ends the search |
+| osc | input | JARRO CLK, asynchronous, through a two-flop synchroniser |
+| trim_in[6:0] | input | the stored code of the selected range, switched with RANGE by the SoC |
+| trim[6:0] | output | to JARRO TRIM[6:0]: the trial code while busy, trim_in otherwise (no clock needed) |
+| code[6:0] | output | the result of the last search, valid while done is high |
+| busy, done, range_error | output | search running; ended on a bracketed code; target out of reach or oscillator stopped |
+
+The trim procedure for the two stored codes and the model's parameter file are described in `doc/datasheet.md`. The flow bench prints the worst register-to-register setup slack beside the input-constrained one at each corner, because the worst path overall is the osc input's.
