@@ -345,41 +345,38 @@ class StandInBench:
         return 0, dict(self.figures), ""
 
 
-@pytest.mark.parametrize("setting, range_index, figures", [
-    (None, 0, CALIBRATED),
-    ("0", 0, CALIBRATED),
-    ("1", 1, CALIBRATED_32K),
-    ("1.0", 1, CALIBRATED_32K),
-])
-def test_calibrate_run_takes_the_range_from_the_environment(monkeypatch, capsys, setting, range_index,
-                                                             figures):
-    if setting is None:
-        monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_RANGE", setting)
-    stand_in = StandInBench(figures)
+class TwoRangeBench(StandInBench):
+    """Answers each range's search with that range's figures."""
+
+    def icarus(self, name, sources, plusargs):
+        self.calls.append(("icarus", name, tuple(plusargs)))
+        return 0, dict(self.figures["+range=1" in plusargs]), ""
+
+
+def test_calibrate_run_searches_both_ranges_on_one_parameter_file(capsys):
+    stand_in = TwoRangeBench({False: CALIBRATED, True: CALIBRATED_32K})
     bench.run_calibrate(stand_in)
     assert stand_in.calls[0] == "block_parameters"
-    assert f"+range={range_index}" in stand_in.calls[1][2]
-    out = capsys.readouterr().out
-    assert f"calibrate in range {range_index}" in out
-    unit = "freq_khz" if range_index else "freq_mhz"
-    assert f"{unit} = {figures[unit]:.6g}" in out.splitlines()
+    assert [call[2][-1] for call in stand_in.calls[1:]] == ["+range=0", "+range=1"]
+    lines = capsys.readouterr().out.splitlines()
+    assert "error_pct = 0.4" in lines
+    assert "error_32k_pct = 0.4028" in lines
+    assert "freq_khz_32k = 32.9" in lines
+    assert "final_code_32k = 42" in lines
+    assert "freq_mhz = 1.004" in lines
 
 
-@pytest.mark.parametrize("setting", ["", "2", "-1", "one", "1k", "0 1", " 1", "0.5", "10"])
-def test_calibrate_run_refuses_a_garbled_range(monkeypatch, setting):
-    monkeypatch.setenv("SIGNOFF_RANGE", setting)
-    stand_in = StandInBench(CALIBRATED)
-    with pytest.raises(MeasureError, match="SIGNOFF_RANGE"):
-        bench.run_calibrate(stand_in)
-    assert stand_in.calls == []
-
-
-def test_calibrate_run_fails_when_the_bench_prints_the_other_unit(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+def test_calibrate_run_fails_when_a_range_prints_the_other_unit():
     with pytest.raises(MeasureError, match="printed no freq_khz"):
-        bench.run_calibrate(StandInBench(CALIBRATED))
+        bench.run_calibrate(TwoRangeBench({False: CALIBRATED, True: CALIBRATED}))
+
+
+def test_calibrate_run_reads_a_failed_32k_search_as_100_pct(capsys):
+    failed = dict(CALIBRATED_32K, done=0, range_error=1)
+    bench.run_calibrate(TwoRangeBench({False: CALIBRATED, True: failed}))
+    lines = capsys.readouterr().out.splitlines()
+    assert "error_32k_pct = 100" in lines
+    assert "error_pct = 0.4" in lines
 
 
 # Calibrate testbench on a typed-in parameter set

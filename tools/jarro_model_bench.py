@@ -525,19 +525,19 @@ def calibration_figures(status, figures, text, range_index):
 
 
 def run_calibrate(bench):
-    # Take the range from the row, 0 when the row names none
-    setting = os.environ.get("SIGNOFF_RANGE", "0")
-    if not re.fullmatch(r"[01](\.0*)?", setting):
-        raise MeasureError(f"SIGNOFF_RANGE is '{setting}', not 0 or 1")
-    range_index = int(setting[0])
-    bench.say(f"calibrate in range {range_index} ({('1 MHz', '32 kHz')[range_index]})")
-
+    # Make both sets once, then search in each range; the 32 kHz figures end in _32k
     bench.block_parameters()
-    status, figures, text = bench.icarus(
-        "calibrate", ["benches/calibrate_tb.sv", "rtl/jarro_cal.sv", "model/jarro_model.sv"],
-        ["+jarro_params=jarro_params.txt", f"+range={range_index}"])
-    for name, value in calibration_figures(status, figures, text, range_index).items():
-        print(f"{name} = {value:.6g}")
+    for range_index, suffix in ((0, ""), (1, "_32k")):
+        bench.say(f"calibrate in range {range_index} ({('1 MHz', '32 kHz')[range_index]})")
+        status, figures, text = bench.icarus(
+            f"calibrate{suffix}", ["benches/calibrate_tb.sv", "rtl/jarro_cal.sv", "model/jarro_model.sv"],
+            ["+jarro_params=jarro_params.txt", f"+range={range_index}"])
+        for name, value in calibration_figures(status, figures, text, range_index).items():
+            if suffix and name.endswith("_pct"):
+                name = name[:-len("_pct")] + suffix + "_pct"
+            elif suffix:
+                name += suffix
+            print(f"{name} = {value:.6g}")
 
 
 def main(argv):

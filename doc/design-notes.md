@@ -132,6 +132,8 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **Counting in the 32 kHz range.** At 32.768 kHz the 1 MHz window would hold 33 edges, so each 32 kHz step counts crystal cycles over 32 oscillator periods instead, against 25,390.625 cycles, and compares 8 x count with 203,125 so that no count ties. The count is 18 bits wide, because 32 periods at code 0 at ss, 85 C last about 119,000 cycles. The nearer of the two last codes is chosen on their counts, not on their frequencies: the two rules disagree only when both codes lie within about 0.01% of the same distance from 32.768 kHz, and the reciprocal would need a multiplier.
 
+**One calibrate run for both ranges.** The calibrate bench first ran once for each row, so each corner and temperature made both parameter sets twice. It now makes them once and runs the search in both ranges on the same file, printing the 32 kHz figures with the suffix _32k, and the rows calibration and calibration_32k share its six runs. At tt the two temperatures took 71 s of CPU for both rows, against about 60 s for each row before (`signoff sim signoff/jarro.toml calibrate --corner tt`, with other runs on the machine), and gave the same figures within 0.001%.
+
 **A RANGE change undone with the crystal stopped.** TRIM shows the trial code only while busy and while RANGE still equals the range the search started in, so a RANGE change with the crystal stopped puts the new range's trim_in on TRIM at once, although the logic cannot end the search without a clock. If RANGE returns to the search's range before the crystal runs again, the trial code comes back on TRIM and the search goes on when the crystal returns. No logic bench case covers it and nothing has been changed for it. The datasheet's procedure (cancel and wait for busy low before stopping the crystal) avoids it.
 
 ## Simulation time
