@@ -52,7 +52,8 @@ def test_rows_land_in_the_range_tables(known):
         "frequency at code 127", "error after calibration"]
     assert list(known["32 kHz range (RANGE = 1)"]) == [
         "frequency at code 64", "start-up after the supply reaches 1.62 V",
-        "RANGE change, both directions, to the first good period", "drift, -40 to 85 C (stretch)"]
+        "RANGE change, both directions, to the first good period", "error after calibration",
+        "drift, -40 to 85 C (stretch)"]
 
 
 def test_single_values_limits_and_views(known):
@@ -67,6 +68,12 @@ def test_single_values_limits_and_views(known):
         "56.56 us", "69.08 us", "59.28 us"]
     assert known["Calibration logic"]["logic bench, failed checks"] == ["at most 0 checks", "0 checks",
                                                                         "RTL in Icarus"]
+
+
+def test_command_row_named_32k_lands_in_the_32k_table(known):
+    # calibration_32k has no range in its at: the calibrate bench runs both ranges
+    cells = known["32 kHz range (RANGE = 1)"]["error after calibration"]
+    assert cells[:4] == ["at most 1%", "0.3363% (-40 C)", "0.4219% (85 C)", "0.4810% (-40 C)"]
 
 
 def test_worse_temperature_under_a_maximum_in_both_orders(known):

@@ -305,11 +305,14 @@ def section_of(row):
     if bench in BOTH_RANGE_BENCHES:
         return "32k"
     ranges = {value for combination in at_combinations(row) for key, value in combination if key == "range"}
-    if ranges == {1}:
+
+    # A command bench runs both ranges itself and names the 32 kHz row and figure with _32k
+    named = row["name"].endswith("_32k") or row["figure"].endswith("_32k_pct")
+    if ranges == {1} or (named and not ranges):
         return "32k"
-    if ranges <= {0}:
+    if ranges <= {0} and not named:
         return "1m"
-    raise TableError(f"row {row['name']}: at holds both ranges")
+    raise TableError(f"row {row['name']}: its name and its at disagree on the range")
 
 
 def ordered(rows):

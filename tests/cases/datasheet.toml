@@ -36,3 +36,10 @@ max = 1.5
 unit = "%"
 at = {range = 1}
 stretch = true
+
+[[spec]]
+name = "calibration_32k"
+figure = "calibrate.error_32k_pct"
+max = 1.0
+unit = "%"
+at = {temp = [-40, 85]}

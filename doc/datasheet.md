@@ -242,6 +242,5 @@ This is an estimate from .noise, because ngspice has no periodic noise analysis 
 ## Not covered in this release
 
 - Period jitter in the 32 kHz range.
-- The model's agreement with the circuit and the error after calibration in the 32 kHz range, until a sign-off run that has those rows replaces the tables above.
 - Only the charging mirror is drawn. The other blocks are simulated as schematics with estimated wire loads, and the area beyond the mirror is an estimate.
 - Drift over temperature and the comparator delay (the stretch rows).
