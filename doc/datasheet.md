@@ -193,7 +193,7 @@ A search ends without done in three cases, and TRIM returns to trim_in in each:
 
 The logic has no clock but the crystal's. Stop the crystal only while busy is low. To stop it during a search, assert cancel and wait for busy to fall.
 
-After calibration the model's frequency is within 1% of 1.000 MHz in the 1 MHz range (the calibration row). The 32 kHz range is held to the same 1% of 32.768 kHz, and its row is not yet in the tables above. The step between neighbouring codes is largest at the smallest RC product (ff_hot at -40 C), where nearer-of-two leaves about half a step.
+After calibration the model's frequency is within 1% of 1.000 MHz in the 1 MHz range and of 32.768 kHz in the 32 kHz range (the two error-after-calibration rows above). The step between neighbouring codes is largest at the smallest RC product (ff_hot at -40 C), where nearer-of-two leaves about half a step.
 
 ## Real-number model
 
