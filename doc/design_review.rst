@@ -421,4 +421,4 @@ simulated, and each case below was shown by a run.
      - signoff run (commit 57a3845): brownout 9.4, 10.4 and 8.4 us and brownout_32k
        86.9, 89.0 and 74.9 us at tt, ss_cold and ff_hot, every dip recovered.
        ``make brownout-sweep`` (outside CI) sweeps other depths, lengths and the
-       crossings into doc/brownout-sweep.txt; the sweep has not been run on this circuit yet.
+       crossings into doc/brownout-sweep.txt; on commit e4fe4d4 every dip recovered within its bar.

@@ -55,7 +55,7 @@ The threshold is 0.493 V at tt, 0.391 V at ss_cold and 0.589 V at ff_hot in the 
 
 The drawn core has a configuration of its own, `signoff/jarro_mirror.toml` (kind analog). Its run ends SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches (36 devices and 23 ports), the merged netlist matches the schematic and holds 2418 fF of wiring, and its row, the charging current's change at code 127 as the ramp goes from 0 to 0.65 V with a bench reference current, reads at most 0.038% (ss_cold) against 0.1%. `tests/test_extract.py` compares the merged netlist net by net with a device-a-unit extraction (largest difference 0.65%).
 
-Beyond sign-off, `make crossings` runs each block's shortest bench, the 32 kHz rows' shortest benches and the brownout bench at five crossings of the ranges, `make mismatch` runs fixed-seed mismatch samples of the frequency and the trim ends in both ranges, and `make brownout-sweep` sweeps deeper and longer dips. Their records (`doc/crossings.txt`, `doc/mismatch.txt`) each name the commit of the circuit they ran on, and `make brownout-sweep` writes `doc/brownout-sweep.txt`, which has not been made on this circuit yet. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
+Beyond sign-off, `make crossings` runs each block's shortest bench, the 32 kHz rows' shortest benches and the brownout bench at five crossings of the ranges, `make mismatch` runs fixed-seed mismatch samples of the frequency and the trim ends in both ranges, and `make brownout-sweep` sweeps deeper and longer dips. Their records (`doc/crossings.txt`, `doc/mismatch.txt`, `doc/brownout-sweep.txt`) each name the commit of the circuit they ran on (commit e4fe4d4 for all three). At the crossings every row is met except the rows stated for tt alone, which `--corner` places there too, and the stretch comparator delay; every mismatch sample meets its row; and every dip of the brownout sweep recovers within the bar of its range. `make line-breakdown` splits the line figure into its contributors (`doc/line-breakdown.txt`).
 
 ## Drawn core
 
