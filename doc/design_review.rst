@@ -308,7 +308,7 @@ Findings F1, F2 and F3 belong to the calibration logic of the 32 kHz range.
        ``/usr/bin/time`` around a clean-clone ``.ci/run`` for the whole.
      - ``make bench-times`` at commit 208dde2 (doc/bench-times.txt, one core a bench, at most
        four at once on eight cores) gave 96.3 CPU-minutes for the benches, and the
-       clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes and 25.2 minutes on eight cores (it failed trim_32k_min and trim_32k_max, which led to the 20 ns step of the 32 kHz range). The clean-clone CI run of commit 016a6b4, after the harness's range source was made linear, took 104.2 CPU-minutes and 32.7 minutes, and that of commit 30857a7 98.1 CPU-minutes and 27.3 minutes with another run beside it. The budget of 90 stays open. The design notes and the pending
+       clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes and 25.2 minutes on eight cores (it failed trim_32k_min and trim_32k_max, which led to the 20 ns step of the 32 kHz range). The clean-clone CI run of commit 016a6b4, after the harness's range source was made linear, took 104.2 CPU-minutes and 32.7 minutes, that of commit 30857a7 98.1 CPU-minutes and 27.3 minutes with another run beside it, and that of commit 28fc675 97.8 CPU-minutes and 27.2 minutes on a quiet machine. The budget of 90 stays open. The design notes and the pending
        list give these figures alone.
    * - F5
      - The 32 kHz delay budget (t_d at most 2% of T/2) was neither reachable (about 266 ns

@@ -23,7 +23,7 @@ with N_0 = 24, N_L = 64 and t_d the comparator and latch delay. The duty cycle i
 
 ## Results
 
-The figures below come from the run `signoff run signoff/jarro.toml` of commit 30857a7 (inside its clean-clone CI run) on eight cores, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps. Rows named with _32k are the 32 kHz range (RANGE = 1), and the others the 1 MHz range.
+The figures below come from the run `signoff run signoff/jarro.toml` of commit 28fc675 (inside its clean-clone CI run) on eight cores, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). In every whole-circuit bench the charging mirror is its drawn layout, extracted by the project's own Magic extraction (capacitance only, parallel units merged), and the other five blocks are their schematic netlists with estimated wire loads. This view is called "extracted core" below. "Worst" is over the three corners and, where a row asks, over -40 and 85 C or the two supply ramps. Rows named with _32k are the 32 kHz range (RANGE = 1), and the others the 1 MHz range.
 
 | row | limit | tt | worst | where | view |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ You need the tools of this machine: ngspice, xschem, Magic, Icarus Verilog, Yosy
     make          # netlist the leaf cells, draw and extract the core, run the oscillator at mid code at tt
     make test     # netlists, layout, the measurement tests, and signoff run on every configuration in signoff/
 
-`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. A behavioural source in the bench harness had slowed every run (the comparator bench about 15 times); with it made linear and the 32 kHz range at 50 ns, the clean-clone CI run of commit 016a6b4 took 32.7 minutes and 104.2 CPU-minutes and failed two 32 kHz trim rows on short periods, so that range steps at 20 ns again. The clean-clone CI run of commit 30857a7, with the model and calibration logic of both ranges, passed in 27.3 minutes and 98.1 CPU-minutes on eight cores, while a datasheet plot run of about 19 CPU-minutes ran beside it. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. A clean-clone CI run of commit 4ae7691 took 25.2 minutes and 95.4 CPU-minutes on eight cores, with the 32 kHz range still at a 100 ns step (it failed two 32 kHz trim rows on a 0.45% period glitch, which the 20 ns step removed). With both ranges at 20 ns, a clean-clone CI run of commit 7940a46 passed in 32.4 minutes and 120.2 CPU-minutes on eight cores. A behavioural source in the bench harness had slowed every run (the comparator bench about 15 times); with it made linear and the 32 kHz range at 50 ns, the clean-clone CI run of commit 016a6b4 took 32.7 minutes and 104.2 CPU-minutes and failed two 32 kHz trim rows on short periods, so that range steps at 20 ns again. The clean-clone CI run of commit 30857a7, with the model and calibration logic of both ranges, passed in 27.3 minutes and 98.1 CPU-minutes on eight cores, while a datasheet plot run of about 19 CPU-minutes ran beside it. On a quiet machine (about 1% steal) the clean-clone CI run of commit 28fc675, with the calibrate bench's runs shared by both ranges, passed in 27.2 minutes and 97.8 CPU-minutes, so the budget of 90 stays open. `doc/bench-times.txt` gives the CPU time of each bench (96.3 CPU-minutes in all at commit 208dde2, one core a bench, at most four at once on eight cores), and the CPU budget of 90 CPU-minutes stands open in `signoff/pending`.
 
 These targets run outside CI and record their results, failures too:
 

@@ -150,7 +150,7 @@ With the first two fixes the CI run took 85.6 CPU-minutes (16 minutes on eight c
 
 **Where the time went, and the ripple bench's settling.** The file times of that CI run give each ngspice run's length, with four at once on eight cores: the ripple bench took 43 of the 84 CPU-minutes (14.7, 15.9 and 12.5 minutes at tt, ss_cold and ff_hot), the 23 osc runs 10.8, start-up 8.2, trim 6.2, line 5.0, comparator 4.2, drift 3.9, bias 0.9 and mirror 0.3. One period of the oscillator costs about 450 time points at tt, about 100 of them steps under 0.1 ns in the 13 ns around each clock edge, where the latch, the clock buffer and the flip-flop load switch. On a copy of the ripple deck's clean part at tt (20 us), Gear integration took 27% more CPU time and trtol = 20 spread the periods by 0.83%, so neither is used. The ripple bench, though, settled each of its eight phases for 13 clean periods, so that each phase showed its own settling, and those starts are identical up to the ripple. One clean run of 14 periods now shows the settling, and each phase starts its ripple four periods in, after the third rising edge, from which the clean run is settled. The measurement fails if a phase's ripple starts before that edge. With the change the ripple row reads 0.139%, 0.709% and 0.188% at tt, ss_cold and ff_hot against 0.150%, 0.713% and 0.196% before, because each phase meets the ripple at a slightly different point of its period, and the review run with no ripple reads 0.012% against 0.005%, the settling that is left four periods in. `make bench-times` (`doc/bench-times.txt`, at most four benches at once on eight cores, with one review run beside them) then gave 68.2 CPU-minutes for the benches: ripple 31.3, osc 11.6 (23 runs), start-up 7.3, trim 5.1, line 4.0, comparator 4.0, drift 3.5, bias 0.9 and mirror 0.4. Its longest single run is the ripple bench at ss_cold, 13.5 minutes. The clean-clone CI run of commit 0e30a56 took 74.6 CPU-minutes and 19.0 minutes on eight cores, and there the ripple row read 0.141%, 0.703% and 0.188%. That differs from the bench-times run by up to 0.006% on the same deck. The extraction writes its capacitors in another order from run to run, which may account for it, but this was not examined.
 
-**The 32 kHz range and the CPU budget.** `make bench-times` at commit 208dde2 (`doc/bench-times.txt`, one core a bench, at most four benches at once on eight cores) gave 96.3 CPU-minutes for the benches: comparator 30.9, ripple 17.8, osc 9.8 (36 runs, 13 of them in the 32 kHz range), brownout 8.2, startup 6.3, trim 6.2, line 4.3, drift 3.7, range_switch 2.5, model 2.0, calibrate 1.6, flow 1.5, mirror 0.6, bias 0.5 and logic 0.4. Note that an ngspice run of a start-up experiment, left running by mistake, held one more core for most of that measurement. The comparator bench took 4.0 CPU-minutes in the earlier measurement and 10 to 12 minutes a corner now, each of its code-64 runs about 50 s for 9 us at its 1 ns step (11,600 time points). The same code-64 run took 50 s with the well junction replaced by the old 5 fF capacitor and 46 s on the netlists of commit 7e05f24, from before the new start-up leg, so neither change is the cause. The cause was the behavioural range source of the harness (next entry). The ripple bench took 17.8 CPU-minutes against 31.3 before. The clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes of user and system time and 25.2 minutes on eight cores, over the budget of 90, before the 32 kHz range went to a 20 ns step, which costs about three times as much in that range. With the range source made linear, the clean-clone CI run of commit 016a6b4 (32 kHz range at 50 ns) took 104.2 CPU-minutes of user and system time and 32.7 minutes on eight cores. The file times of its runs put the ripple bench at 35.4 minutes against 17.8 CPU-minutes in `make bench-times` before. `top` showed 4% steal during that run but 66 to 92% earlier in the same session, so CPU figures on this host may move with its load. This was not measured further. The clean-clone CI run of commit 30857a7 (both ranges at 20 ns, with the 32 kHz model set, the calibrate bench in both ranges and the larger logic bench) passed in 98.1 CPU-minutes and 27.3 minutes, with a datasheet plot run of about 19 CPU-minutes beside it. The budget stays open in the pending list.
+**The 32 kHz range and the CPU budget.** `make bench-times` at commit 208dde2 (`doc/bench-times.txt`, one core a bench, at most four benches at once on eight cores) gave 96.3 CPU-minutes for the benches: comparator 30.9, ripple 17.8, osc 9.8 (36 runs, 13 of them in the 32 kHz range), brownout 8.2, startup 6.3, trim 6.2, line 4.3, drift 3.7, range_switch 2.5, model 2.0, calibrate 1.6, flow 1.5, mirror 0.6, bias 0.5 and logic 0.4. Note that an ngspice run of a start-up experiment, left running by mistake, held one more core for most of that measurement. The comparator bench took 4.0 CPU-minutes in the earlier measurement and 10 to 12 minutes a corner now, each of its code-64 runs about 50 s for 9 us at its 1 ns step (11,600 time points). The same code-64 run took 50 s with the well junction replaced by the old 5 fF capacitor and 46 s on the netlists of commit 7e05f24, from before the new start-up leg, so neither change is the cause. The cause was the behavioural range source of the harness (next entry). The ripple bench took 17.8 CPU-minutes against 31.3 before. The clean-clone CI run of commit 4ae7691 took 95.4 CPU-minutes of user and system time and 25.2 minutes on eight cores, over the budget of 90, before the 32 kHz range went to a 20 ns step, which costs about three times as much in that range. With the range source made linear, the clean-clone CI run of commit 016a6b4 (32 kHz range at 50 ns) took 104.2 CPU-minutes of user and system time and 32.7 minutes on eight cores. The file times of its runs put the ripple bench at 35.4 minutes against 17.8 CPU-minutes in `make bench-times` before. `top` showed 4% steal during that run but 66 to 92% earlier in the same session, so CPU figures on this host may move with its load. This was not measured further. The clean-clone CI run of commit 30857a7 (both ranges at 20 ns, with the 32 kHz model set, the calibrate bench in both ranges and the larger logic bench) passed in 98.1 CPU-minutes and 27.3 minutes, with a datasheet plot run of about 19 CPU-minutes beside it. With the calibrate bench's runs shared by both ranges, the clean-clone CI run of commit 28fc675 on a quiet machine (about 1% steal) took 97.8 CPU-minutes and 27.2 minutes, so the load beside the run of commit 30857a7 had added little. The budget stays open in the pending list. The ripple bench and the 32 kHz runs at 20 ns are the largest parts. A copy of the ripple deck at tt stepping at 20 ns instead of 10 ns took 556 s of CPU against 523 s, because the ripple's edges set the steps, and the 32 kHz range at 50 ns gave the short periods above.
 
 **A behavioural range source slowed every run.** The harness drove RANGE from one behavioural source, the product of the supply and a step (`vol='v(vsup)*v(rangectl)'`), so that RANGE = 1 follows a supply dip. With it in the circuit the comparator bench's code-127 run took 36 Newton iterations a time point and 96 s for 2 us at tt, and without it 3.1 iterations and 2.0 s, on the same netlists. The source is now the sum of two linear ones, range times the supply plus a step between t_up and t_down that takes RANGE to the other level at the nominal supply. A range_switch deck keeps its supply steady, so the two forms agree there (range_switch at tt read 56.56 us, as before). The comparator bench at tt then took 42 s against 10.7 minutes, with the same 28.50 ns. Removing the well junction, the clamps, the sense capacitor and the choke detector one at a time had changed nothing, and the netlists of commit db01304, from before the range source, ran the same deck in 2.1 s.
 
