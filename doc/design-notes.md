@@ -134,6 +134,8 @@ The charging mirror is drawn by `layout/jarro_mirror.tcl` as three rows of 73 un
 
 **One calibrate run for both ranges.** The calibrate bench first ran once for each row, so each corner and temperature made both parameter sets twice. It now makes them once and runs the search in both ranges on the same file, printing the 32 kHz figures with the suffix _32k, and the rows calibration and calibration_32k share its six runs. At tt the two temperatures took 71 s of CPU for both rows, against about 60 s for each row before (`signoff sim signoff/jarro.toml calibrate --corner tt`, with other runs on the machine), and gave the same figures within 0.001%.
 
+**A 32 kHz row in the 1 MHz table.** The datasheet's table generator first placed a row by the range in its `at`, so model_agreement_32k, whose bench runs both ranges itself and has no range in its `at`, landed in the 1 MHz table of the datasheet made from the run of commit 30857a7, and calibration_32k would have followed once its runs were shared. A row or figure named with _32k and no range in its `at` now goes to the 32 kHz table, a name and an `at` that disagree stop the generator, and `tests/test_datasheet_table.py` holds such a row.
+
 **A RANGE change undone with the crystal stopped.** TRIM shows the trial code only while busy and while RANGE still equals the range the search started in, so a RANGE change with the crystal stopped puts the new range's trim_in on TRIM at once, although the logic cannot end the search without a clock. If RANGE returns to the search's range before the crystal runs again, the trial code comes back on TRIM and the search goes on when the crystal returns. No logic bench case covers it and nothing has been changed for it. The datasheet's procedure (cancel and wait for busy low before stopping the crystal) avoids it.
 
 ## Simulation time
